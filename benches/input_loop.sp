@@ -16,7 +16,7 @@ rrange rngd   rng    1k
 ven    end    0      {vdd}
 ren    end    en     1k
 xctl   rng    en     0      0      rngi   rngib  eni    enb    rsti   rstib  frz    frzb   VDD 0 control
-xbias  ibias  eni    enb    ibias  vbp    van    vsum   VDD    0      bias_gen
+xbias  ibias  eni    enb    ibias  vbp vbh van vsum   VDD    0      bias_gen
 xdut   ANODE  SENSE  slow   fast   van    ibias  vbp    rngi   rngib  eni    enb    VDD    0 input_mirror
 
 * SiPM at rest and its DC current

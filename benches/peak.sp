@@ -11,7 +11,7 @@ vsup   vdd     0       {vdd}
 ibias  vdd     ibias   dc 5u
 rbias  ibias   0       10meg
 cbias  ibias   0       1p
-xbias  ibias eni enb vbn vbp van vsum vdd 0 bias_gen
+xbias  ibias eni enb vbn vbp vbh van vsum vdd 0 bias_gen
 
 ven    ensrc   0       {vdd}
 ren    ensrc   en      1k

@@ -2,7 +2,7 @@
 * charge_integrator.spice : switched-feedback integrator with baseline holder
 * ---------------------------------------------------------------------------
 
-.subckt charge_integrator SUM SENSE QOUT QSENSE VSUM VBN VBP RNG RNGB RSTI RSTIB FRZ FRZB VDD VSS
+.subckt charge_integrator SUM SENSE QOUT QSENSE VSUM VBN VBP VBH RNG RNGB RSTI RSTIB FRZ FRZB VDD VSS
 
 * ---------------------------------------------------------------------------
 * Miller OTA
@@ -108,8 +108,8 @@ xh12 QSENSE  RSTIB   hsense VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1
 * input pair and tail
 xh1  hleft   hsense  htail  VDD sky130_fd_pr__pfet_01v8_lvt w=30   l=20   ad=8.7   as=8.7   pd=60.58 ps=60.58  $ large area for a 5 mV offset
 xh2  hright  hsum    htail  VDD sky130_fd_pr__pfet_01v8_lvt w=30   l=20   ad=8.7   as=8.7   pd=60.58 ps=60.58  $ matches xh1
-xh3  htail   VBP     hstack VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two in series, about 12 nA
-xh4  hstack  VBP     VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two in series, about 12 nA
+xh3  htail   VBH     hstack VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two in series, about 12 nA
+xh4  hstack  VBH     VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two in series, about 12 nA
 
 * QSENSE side turned up
 xh5  hleft   hleft   VSS    VSS sky130_fd_pr__nfet_01v8     w=8    l=16   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ area for matching

@@ -5,7 +5,7 @@
 .subckt okelo_pulse ANODE IBIAS VTH RANGE EN RST QOUT PEAK HIT VDD VSS
 
 * bias and control
-xbias IBIAS ENI ENB VBN VBP VAN VSUM VDD VSS bias_gen
+xbias IBIAS ENI ENB VBN VBP VBH VAN VSUM VDD VSS bias_gen
 xctl  RANGE EN RST HIT RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VDD VSS control
 
 * fast path
@@ -14,7 +14,7 @@ xfs   FAST F VBN VDD VSS fast_shaper
 xcmp  F VTH HIT VBP VDD VSS hit_comparator
 
 * charge path
-xint  SUM SUM QOUT QOUT VSUM VBN VBP RNG RNGB RSTI RSTIB FRZ FRZB VDD VSS charge_integrator
+xint  SUM SUM QOUT QOUT VSUM VBN VBP VBH RNG RNGB RSTI RSTIB FRZ FRZB VDD VSS charge_integrator
 xpk   QOUT PEAK PEAK VBN VBP RSTI RSTIB VDD VSS peak_hold
 
 .ends okelo_pulse
