@@ -27,7 +27,6 @@ xsb   k     ab   sipm t1=100n t1b=1100n t1c=2100n t2=1106n t2b=2104n t3=2108n t4
 vamb  ab    anb  0
 xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 
-.nodeset v(xfs.xdut.xctl.held)=0 v(xfb.xdut.xctl.held)=0
 
 .control
 set num_threads=1

@@ -20,7 +20,6 @@ xsb   k     ab   sipm t1=100n t2=106n mult=16
 vamb  ab    anb  0
 xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 
-.nodeset v(xfs.xdut.xctl.held)=0 v(xfb.xdut.xctl.held)=0
 
 .meas tran base_s avg v(qouts) from=60n  to=95n
 .meas tran top_s  max v(qouts) from=95n  to=700n

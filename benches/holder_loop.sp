@@ -42,7 +42,6 @@ csink  sum     0       120f
 cload  qout    0       0.5p
 cpeak  qout    0       20f
 
-.nodeset v(xctl.held)=0
 
 .control
 set num_threads=1

@@ -25,7 +25,6 @@ xsb   kb    ab   sipm t1=100n t2={cells > 1 ? 104n : 1} t3={cells > 1 ? 108n : 1
 vamb  ab    anb  0
 xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 
-.nodeset v(xfs.xdut.xctl.held)=0 v(xfb.xdut.xctl.held)=0
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ ven    end    0      {vdd}
 ren    end    en     1k
 xctl   rng    en     0      0      rngi   rngib  eni    enb    rsti   rstib  frz    frzb   VDD 0 control
 xbias  ibias  eni    enb    ibias  vbp vbh van vsum   VDD    0      bias_gen
-xdut   ANODE  SENSE  slow   fast   van    ibias  vbp    rngi   rngib  eni    enb    VDD    0 input_mirror
+xdut   ANODE  SENSE  slow   fast   van    ibias  vbp    vbh    rngi   rngib  eni    enb    VDD    0 input_mirror
 
 * SiPM at rest and its DC current
 vcath  k      0      23.4
@@ -45,7 +45,6 @@ iinj2  0      a60u   dc 0 ac 0
 vinj3  s1m    a1m    dc 0 ac 1
 iinj3  0      a1m    dc 0 ac 0
 
-.nodeset v(xidle.xctl.held)=0 v(x60u.xctl.held)=0 v(x1m.xctl.held)=0
 
 .control
 set num_threads=1

@@ -48,7 +48,6 @@ cpeak  qout    0       20f
 * because its hold node has no DC path and the operating point is lost.
 vshift qout    qsense  dc 0
 
-.nodeset v(xctl.held)=0
 
 .control
 set num_threads=1

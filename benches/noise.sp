@@ -17,7 +17,6 @@ vams  as    an   0
 iin   0     an   dc 0 ac 1
 xfs   an    rstd qout peak hit vdd frontend range=0
 
-.nodeset v(xfs.xdut.xctl.held)=0
 
 .control
 set num_threads=1

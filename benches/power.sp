@@ -13,7 +13,6 @@ vrst  rstd  0    0
 xss   k     as   sipm
 xfs   as    rstd qout peak hit vdd frontend range=0
 
-.nodeset v(xfs.xdut.xctl.held)=0
 
 .meas tran supply_current avg i(vsup) from=1u to=2u
 .meas tran quiescent_mw param='-supply_current*vdd*1e3'

@@ -33,7 +33,6 @@ xsb   kb    ab   sipm t1=100n t1b=1100n t2={cells > 1 ? 104n : 5u} t2b=1104n t3=
 vamb  ab    anb  0
 xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 
-.nodeset v(xfs.xdut.xctl.held)=0 v(xfb.xdut.xctl.held)=0
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * input_mirror.spice : regulated anode input with slow and fast copies
 * ---------------------------------------------------------------------------
 
-.subckt input_mirror ANODE SENSE SLOW FAST VAN VBN VBP RNG RNGB ENI ENB VDD VSS
+.subckt input_mirror ANODE SENSE SLOW FAST VAN VBN VBP VBH RNG RNGB ENI ENB VDD VSS
 
 * input device, 16 units
 * Units sit in weak inversion at idle and must still sink 1 mA at ss_cold
@@ -63,27 +63,65 @@ xmbc2   VCG    VCG    VRG    VSS  sky130_fd_pr__nfet_01v8_lvt w=64    l=0.5  ad=
 xmbd2   VRG    VRG    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=64    l=1    ad=18.56  as=18.56  pd=128.58 ps=128.58  $ VAN density
 xmbr2   VCG    RNG    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58  $ off in bright range
 
-* error amplifier
-* The loop gain scales with the input device's gm, 160 times from idle to
-* 1 mA. The tail is kept small and xcc1 makes the input device a capacitive
-* diode above a few MHz, so the margin is set at idle and only grows with
-* current. The fast copy then lags the anode by tens of ns for one cell, and
-* the shaper's load resistor is sized for that.
+* anode servo
+* The input device works as a diode through xcc1 at signal frequencies, so the
+* anode's conductance is gm times Cc/(Cc + Cgate) and the loop is first order
+* at every current. The amplifier only sets the rest level against VAN. It is
+* kept slow, because whatever it integrates during a pulse comes back as an
+* anode tail after the pulse.
 xmat    TAIL   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 1.5 uA
 xmaa    MIR    SENSE  TAIL   VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ weak inversion
 xmab    GATE   VAN    TAIL   VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches xmaa
 xmam    MIR    MIR    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ load
 xman    GATE   MIR    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ matches xmam
-xcc1    SENSE  GATE   sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                                          $ 4.1 pF, near the anode's 4 pF
+xcc1    SENSE  GATE   sky130_fd_pr__cap_mim_m3_1 w=60 l=60                                                          $ 7.2 pF, three times the gate
 
 * standing current
-* Iq of 2 uA, kept low because Iq/16 reaches SUM and its shot noise
-* dominates the output noise.
-xmq     ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58  $ Iq
+* Iq of 24 uA keeps the input device's idle gm near 0.5 mS, which sets the
+* anode's recovery after a pulse. Most of its copies are returned, so that SUM
+* and the shaper see about 0.3 uA and 3 uA of it. The SUM return is a longer
+* unit, because the holder can only source and must see a net sink at SUM
+* whatever the mismatch of the 1/16 copy.
+xmq1    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq2    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq3    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq4    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq5    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq6    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq7    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq8    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq9    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq10   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq11   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq12   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq13   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq14   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq15   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq16   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrs    SLOW   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2.5  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 0.8 of a unit into SUM
+xmrf1   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf2   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf3   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf4   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf5   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf6   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf7   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf8   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf9   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf10  FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf11  FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf12  FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf13  FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmrf14  FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmsf    SWF    RNG    VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ sensitive range only
 
-* power down and anode clamp
-xmda    ANODE  ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58  $ clamp
-xmdg    GATE   ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+* power down
+* While disabled, ANODE is held at VAN and GATE at a replica of its idle
+* level, so that xcc1 keeps its charge and the loop wakes up settled.
+xmrr    REPL   REPL   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit at Iq/16
+xmrp    REPL   VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 1.5 uA, always on
+xmda    ANODE  ENB    VAN    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ anode clamp
+xmdg    GATE   ENB    REPL   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ gate clamp
 xmdc    CGS    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmdf    VCF    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmdh    VCG    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58

@@ -6,15 +6,16 @@
 
 * bias and control
 xbias IBIAS ENI ENB VBN VBP VBH VAN VSUM VDD VSS bias_gen
-xctl  RANGE EN RST HIT RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VDD VSS control
+xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VDD VSS control
 
 * fast path
-xin   ANODE ANODE SUM FAST VAN VBN VBP RNG RNGB ENI ENB VDD VSS input_mirror
+xin   ANODE ANODE SUM FAST VAN VBN VBP VBH RNG RNGB ENI ENB VDD VSS input_mirror
 xfs   FAST F VBN VDD VSS fast_shaper
 xcmp  F VTH HIT VBP VDD VSS hit_comparator
 
 * charge path
 xint  SUM SUM QOUT QOUT VSUM VBN VBP VBH RNG RNGB RSTI RSTIB FRZ FRZB VDD VSS charge_integrator
 xpk   QOUT PEAK PEAK VBN VBP RSTI RSTIB VDD VSS peak_hold
+xfz   QOUT SUM ABOVE VBP VDD VSS freeze_comparator
 
 .ends okelo_pulse

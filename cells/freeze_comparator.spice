@@ -1,0 +1,47 @@
+* ---------------------------------------------------------------------------
+* freeze_comparator.spice : QOUT above SUM detector for the holder
+* ---------------------------------------------------------------------------
+
+.subckt freeze_comparator QOUT SUM ABOVE VBP VDD VSS
+
+* tail, 1 uA
+xmt  tail  VBP   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* The QOUT device is four times wider, so the trip point sits nUT ln 4 above
+* SUM (about 47 mV at 27 C, 36 mV at -40 C), above three sigma of offset.
+xm1  left  QOUT  tail VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four units
+xm2  right SUM   tail VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58   $ one unit
+
+* mirror load
+xm3  left  left  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm4  right left  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* output buffer
+xm5  rightb right VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xm6  rightb right VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* time limit
+* The freeze lets go after about 30 us above the threshold. A frozen hold node
+* has no DC path, so an unlimited freeze would give the operating point a
+* second solution with QOUT at VDD and the holder frozen. A pulse leaves
+* QOUT above the threshold for about 6 us.
+xm9  tcap  VBP   tsrc VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ about 25 nA
+xm10 tsrc  rightb VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ runs while above
+xm11 tcap  rightb VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ clears when below
+xct  tcap  VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                         $ 1 pF
+
+* ABOVE = above and not timed out
+xm12 nand  right VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xm13 nand  tlive VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xm14 nand  right nmid VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
+xm15 nmid  tlive VSS VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
+xm16 tlive tcap  VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xm17 tlive tcap  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xm7  ABOVE nand  VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm8  ABOVE nand  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* wire loads
+cw1  right VSS 3f
+cw2  ABOVE VSS 5f
+
+.ends freeze_comparator
