@@ -1,0 +1,429 @@
+# ---------------------------------------------------------------------------
+# okelo_core.py : drawn analog core on SKY130 (charge_integrator)
+# ---------------------------------------------------------------------------
+"""Draw the analog core blocks with klayout.db and write one GDS per block.
+
+    $PYTHON_EXE layout/okelo_core.py build/gds
+
+Devices stand in rows. Each row has a channel of met2 tracks below it, which
+its sources and drains reach on met1, and one above it, which its gates
+reach. Nets that leave a channel run on vertical met3 spines at the left,
+where every port is labelled; the capacitors lie left of the spines and
+reach them on met4. All sizes are in um.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "met3_label": (70, 5), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "npc": (95, 20), "capm": (89, 44), "urpm": (79, 20), "rpm": (86, 20),
+    "polyres": (66, 13), "boundary": (235, 4),
+}
+
+# via: cut layer, cut size, lower metal and its pad, upper metal and its pad
+VIA = {
+    "met1": ("via1", 0.15, "met1", 0.32, "met2", 0.32),
+    "met2": ("via2", 0.20, "met2", 0.37, "met3", 0.40),
+    "met3": ("via3", 0.20, "met3", 0.40, "met4", 0.40),
+    "met4": ("via4", 0.80, "met4", 1.20, "met5", 1.60),
+}
+METALS = ["met1", "met2", "met3", "met4", "met5"]
+
+TRACK = 0.6     # pitch of met2 tracks in a channel
+SPINE = 1.0     # pitch of met3 spines
+GAP = 1.0       # from a row's diffusion to its first track, both sides
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Block:
+    """One cell under construction, with the channels and spines of its nets."""
+
+    def __init__(self, layout, name):
+        self.cell = layout.create_cell(name)
+        self.layout = layout
+        self.channels = {}   # channel name -> {net: track y}
+        self.pins = {}       # (channel, net) -> [x of every stub]
+        self.spines = {}     # net -> spine x
+        self.risers = {}     # net -> [y of every via on its spine]
+
+    # -- primitives ---------------------------------------------------------
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(
+            db.Box(round(snap(x1) * 1000), round(snap(y1) * 1000), round(snap(x2) * 1000), round(snap(y2) * 1000)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, x, y, lower, upper):
+        """A stack of vias from metal lower up to metal upper, centred on (x, y)."""
+        for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+            cut, size, below, pad_below, above, pad_above = VIA[metal]
+            self.square(cut, x, y, size)
+            self.square(below, x, y, pad_below)
+            self.square(above, x, y, pad_above)
+
+    def wire(self, layer, points, width):
+        """Straight pieces between successive points, each horizontal or vertical."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def label(self, net, x, y):
+        self.cell.shapes(self.layout.layer(*LAYER["met3_label"])).insert(
+            db.Text(net, round(snap(x) * 1000), round(snap(y) * 1000)))
+
+    # -- channels and spines ------------------------------------------------
+
+    def channel(self, name, y, nets, step):
+        """Tracks of a channel: the first net at y, the next ones step further on."""
+        self.channels[name] = {net: y + i * step for i, net in enumerate(nets)}
+
+    def stub(self, channel, net, x, y):
+        """met1 from (x, y) to the net's track in the channel, with a via onto it."""
+        track = self.channels[channel][net]
+        self.box("met1", x - 0.13, y, x + 0.13, track + (0.16 if track > y else -0.16))
+        self.square("via1", x, track, 0.15)
+        self.pins.setdefault((channel, net), []).append(x)
+
+    def tracks(self):
+        """Every track from its spine (if the net has one) to its last stub."""
+        homes = {}
+        for channel, net in self.pins:
+            homes.setdefault(net, []).append(channel)
+        local = [net for net, where in homes.items() if len(where) > 1 and net not in self.spines]
+        assert not local, f"nets in several channels without a spine: {local}"
+        for (channel, net), xs in self.pins.items():
+            y = self.channels[channel][net]
+            left = self.spines.get(net, min(xs))
+            self.box("met2", left - 0.2, y - 0.16, max(xs) + 0.16, y + 0.16)
+            if net in self.spines:
+                self.riser(net, y, "met2")
+
+    def riser(self, net, y, metal):
+        """A via from metal onto the net's spine at height y."""
+        x = self.spines[net]
+        self.via(x, y, *sorted((metal, "met3"), key=METALS.index))
+        self.risers.setdefault(net, []).append(y)
+
+    def draw_spines(self, ports):
+        for net, x in self.spines.items():
+            low, high = min(self.risers[net]), max(self.risers[net])
+            self.box("met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+            if net in ports:
+                self.label(net, x, high)
+        missing = [net for net in ports if net not in self.spines]
+        assert not missing, f"ports without a spine: {missing}"
+
+    # -- devices ------------------------------------------------------------
+
+    def mos(self, x, y, kind, w, l, gates, cols, row, lvt=False):
+        """A MOSFET of len(gates) fingers in one diffusion from (x, y) up by w.
+
+        cols names the net of each source or drain column, left to right; each
+        column reaches the channel below the row and each gate the one above.
+        """
+        n = len(gates)
+        assert len(cols) == n + 1
+        pitch, width = l + 0.29, n * l + (n + 1) * 0.29
+        self.box("diff", x, y, x + width, y + w)
+        self.box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
+        if lvt:
+            self.box("lvtn", x - 0.18, y - 0.18, x + width + 0.18, y + w + 0.18)
+        licons, mcons = int((w - 0.29) / 0.34 + 1e-6) + 1, int((w - 0.29) / 0.36 + 1e-6) + 1
+        first_licon = y + snap((w - (licons - 1) * 0.34 - 0.17) / 2)
+        first_mcon = y + snap((w - (mcons - 1) * 0.36 - 0.17) / 2)
+        for i, net in enumerate(cols):
+            c = x + 0.145 + i * pitch
+            for k in range(licons):
+                self.box("licon", c - 0.085, first_licon + k * 0.34, c + 0.085, first_licon + k * 0.34 + 0.17)
+            for k in range(mcons):
+                self.box("mcon", c - 0.085, first_mcon + k * 0.36, c + 0.085, first_mcon + k * 0.36 + 0.17)
+            top = first_licon + (licons - 1) * 0.34 + 0.17 + 0.08
+            self.box("li", c - 0.085, min(first_licon - 0.08, first_mcon), c + 0.085, max(top, first_mcon + (mcons - 1) * 0.36 + 0.17))
+            self.stub(row + ".below", net, c, first_mcon + (mcons - 1) * 0.36 + 0.23)
+        for j, net in enumerate(gates):
+            g = x + 0.29 + j * pitch + l / 2
+            half = max(l / 2, 0.135)
+            self.box("poly", g - l / 2, y - 0.13, g + l / 2, y + w + 0.54)
+            self.box("poly", g - half, y + w + 0.21, g + half, y + w + 0.54)
+            self.box("licon", g - 0.085, y + w + 0.29, g + 0.085, y + w + 0.46)
+            self.box("li", g - 0.165, y + w + 0.21, g + 0.165, y + w + 0.54)
+            self.box("mcon", g - 0.085, y + w + 0.29, g + 0.085, y + w + 0.46)
+            self.stub(row + ".above", net, g, y + w + 0.23)
+        self.box("npc", x + 0.29 + l / 2 - 0.185, y + w + 0.19, x + 0.29 + (n - 1) * pitch + l / 2 + 0.185, y + w + 0.56)
+
+    def ring(self, x1, y1, x2, y2, kind, net, channel):
+        """Guard ring of substrate (p) or well (n) taps inside the box, on met1.
+
+        Its left side meets the net's track in the channel with a via.
+        """
+        band = 0.41
+        for bx1, by1, bx2, by2 in ((x1, y1, x2, y1 + band), (x1, y2 - band, x2, y2),
+                                   (x1, y1, x1 + band, y2), (x2 - band, y1, x2, y2)):
+            self.box("tap", bx1, by1, bx2, by2)
+            self.box("psdm" if kind == "p" else "nsdm", bx1 - 0.125, by1 - 0.125, bx2 + 0.125, by2 + 0.125)
+            cx, cy = (bx1 + bx2) / 2, (by1 + by2) / 2
+            horizontal = bx2 - bx1 > by2 - by1
+            self.box("li", bx1 + 0.12 if not horizontal else bx1, by1 + 0.12 if horizontal else by1,
+                     bx2 - 0.12 if not horizontal else bx2, by2 - 0.12 if horizontal else by2)
+            self.box("met1", bx1 + 0.045 if not horizontal else bx1, by1 + 0.045 if horizontal else by1,
+                     bx2 - 0.045 if not horizontal else bx2, by2 - 0.045 if horizontal else by2)
+            length = (bx2 - bx1) if horizontal else (by2 - by1)
+            for k in range(int((length - 1.0) / 1.0)):
+                at = (bx1 if horizontal else by1) + 0.6 + k * 1.0
+                for cut in ("licon", "mcon"):
+                    if horizontal:
+                        self.box(cut, at, cy - 0.085, at + 0.17, cy + 0.085)
+                    else:
+                        self.box(cut, cx - 0.085, at, cx + 0.085, at + 0.17)
+        if kind == "n":
+            self.box("nwell", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+        self.square("via1", x1 + band / 2, self.channels[channel][net], 0.15)
+        self.pins.setdefault((channel, net), []).append(x1 + band / 2)
+
+    def resistors(self, x, y, pitch, kind, width, segments, channel):
+        """Poly resistor segments standing side by side, bodies from y upwards.
+
+        segments lists (length, bottom net, top net). Neighbours that share a
+        net at an end are joined there on met1; the ends whose net is in the
+        channel below are taken down to it.
+        """
+        implant = "urpm" if kind == "xhigh" else "rpm"
+        half = width / 2
+        ends = []
+        for i, (length, bottom, top) in enumerate(segments):
+            c = x + i * pitch
+            self.box("poly", c - half, y - 2.08, c + half, y + length + 2.08)
+            self.box("polyres", c - half, y, c + half, y + length)
+            for sign, base, net in ((-1, y, bottom), (1, y + length, top)):
+                self.box("licon", c - 0.095, base, c + 0.095, base + sign * 2.0)
+                self.box("li", c - max(half, 0.175), base - sign * 0.08, c + max(half, 0.175), base + sign * 2.08)
+                for k in range(5):
+                    self.box("mcon", c - 0.085, base + sign * (0.1 + k * 0.36), c + 0.085, base + sign * (0.27 + k * 0.36))
+                self.box("met1", c - 0.13, base + sign * 0.04, c + 0.13, base + sign * 1.77)
+                ends.append((c, base + sign * 0.9, net))
+                if net in self.channels[channel] and sign < 0:
+                    self.stub(channel, net, c, base - 1.7)
+        for (c1, y1, net1), (c2, y2, net2) in zip(ends, ends[2:]):
+            if net1 == net2 and abs(y1 - y2) < 1e-6:
+                self.box("met1", c1, y1 - 0.3, c2, y1 + 0.3)
+        x1, x2 = x - half, x + (len(segments) - 1) * pitch + half
+        y1, y2 = y - 2.08, y + max(length for length, _, _ in segments) + 2.08
+        self.box(implant, x1 - 0.46, y1 - 0.2, x2 + 0.46, y2 + 0.2)
+        self.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+        self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+    def mim(self, x, y, w, l, vias=True):
+        """cap_mim_m3_1 of w by l from (x, y): the top plate on met4; the met3 plate is the caller's."""
+        self.box("capm", x, y, x + w, y + l)
+        self.box("met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+        if vias:
+            nx, ny = int((w - 0.7) / 0.8) + 1, int((l - 0.7) / 0.8) + 1
+            x0, y0 = x + snap((w - (nx - 1) * 0.8) / 2), y + snap((l - (ny - 1) * 0.8) / 2)
+            for i in range(nx):
+                for j in range(ny):
+                    self.square("via3", x0 + i * 0.8, y0 + j * 0.8, 0.2)
+
+
+def series(name, first, last, count, length):
+    """count equal segments of a resistor from first to last, ends at the bottom when count is even."""
+    nets = [first] + [f"{name}_{k}" for k in range(1, count)] + [last]
+    return [(length, nets[k], nets[k + 1]) if k % 2 == 0 else (length, nets[k + 1], nets[k]) for k in range(count)]
+
+
+# ---------------------------------------------------------------------------
+# charge_integrator
+# ---------------------------------------------------------------------------
+
+INTEGRATOR_PORTS = ["SUM", "SENSE", "QOUT", "QSENSE", "VSUM", "VBN", "VBP", "VBH",
+                    "RNG", "RNGB", "RSTI", "RSTIB", "FRZ", "FRZB", "VDD", "VSS"]
+
+# met3 spines, left to right
+INTEGRATOR_SPINES = INTEGRATOR_PORTS + [
+    "first", "drive", "zero", "plate", "pbias", "mirror", "rstlate", "hsense", "hsum",
+    "hleft", "hturn", "hright", "hold", "hnsrc", "hpsrc",
+    "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "tap8", "tap9"]
+
+TAPS = [f"tap{k}" for k in range(1, 10)]
+
+# rows: name, diffusion bottom y, kind, nets of the channel below (nearest
+# first), nets of the channel above (nearest first), tallest device
+INTEGRATOR_ROWS = [
+    ("n1", 87.5, "n", ["VSS", "mirror", "first", "QOUT", "pbias", "plate", "SUM", "rstlate", "QSENSE",
+                       "hsense", "hnsrc", "hleft", "hturn"] + TAPS,
+     ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "rstlate", "FRZB", "hleft"], 8),
+    ("n3", 107.5, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 2),
+    ("p1", 122.5, "p", ["VDD", "mirror", "tail", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
+                        "hsense", "hpsrc"],
+     ["SENSE", "VSUM", "VBP", "drive", "pbias", "RNG", "RSTI", "RSTIB", "FRZ"], 12.5),
+    ("p2", 149.0, "p", ["VDD", "hleft", "htail", "hright", "hstack", "SUM"], ["hsense", "hsum", "VBH", "hold"], 20),
+    ("p3", 178.5, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 3),
+]
+
+UNITS_N = ["VSS", "VSS"] + ["hright", "VSS"] * 4     # dummy, then eight units
+UNITS_P = ["VDD", "VDD"] + ["hturn", "VDD"] * 4
+
+# devices: name(s), row, x, kind, w, l, gates, columns, lvt
+INTEGRATOR_DEVICES = [
+    # OTA and switches, NMOS
+    ("xm4 xm5", "n1", 86.0, "n", 2, 0.5, ["mirror", "mirror"], ["mirror", "VSS", "first"], True),
+    ("xm6", "n1", 89.0, "n", 4, 0.5, ["first", "first"], ["QOUT", "VSS", "QOUT"], True),
+    ("xm9", "n1", 92.0, "n", 5, 2, ["VBN"], ["pbias", "VSS"], False),
+    ("xm10", "n1", 96.0, "n", 5, 0.15, ["RNG"], ["plate", "SUM"], False),
+    ("xm11", "n1", 98.0, "n", 0.42, 0.15, ["RNGB"], ["plate", "QOUT"], False),
+    ("xm13", "n1", 100.0, "n", 0.84, 0.15, ["RSTI"], ["QOUT", "SUM"], False),
+    ("xm14", "n1", 102.0, "n", 0.42, 0.15, ["rstlate"], ["SUM", "SUM"], False),
+    ("xm16", "n1", 104.0, "n", 0.42, 0.15, ["RSTI"], ["rstlate", "VSS"], False),
+    ("xh11", "n1", 106.0, "n", 0.42, 0.15, ["RSTI"], ["QSENSE", "hsense"], False),
+    ("xh8", "n1", 108.0, "n", 0.42, 0.15, ["FRZB"], ["hnsrc", "VSS"], False),
+] + [
+    (f"xs{k}", "n1", 108.0 + 4 * k, "n", 0.84, 0.15, ["RSTI"], [f"tap{k}", "QOUT"], False) for k in range(1, 10)
+] + [
+    (f"xd{k}", "n1", 110.0 + 4 * k, "n", 0.42, 0.15, ["rstlate"], [f"tap{k}", f"tap{k}"], False) for k in range(1, 10)
+] + [
+    ("xh5 xh6", "n1", 152.0, "n", 8, 16, ["hleft", "hleft"], ["hleft", "VSS", "hturn"], False),
+    # holder NMOS units: dummy, xn1..xn8 | xn17 | xn9..xn16, dummy
+    ("xn1-8", "n3", 86.0, "n", 2, 16, ["VSS"] + ["hright"] * 8, UNITS_N, False),
+    ("xn17", "n3", 234.5, "n", 2, 16, ["hright"], ["hold", "hnsrc"], False),
+    ("xn9-16", "n3", 252.7, "n", 2, 16, ["hright"] * 8 + ["VSS"], UNITS_N[::-1], False),
+    # OTA and switches, PMOS
+    ("xm1 xm2", "p1", 86.0, "p", 10, 0.5, ["SENSE", "VSUM", "VSUM", "SENSE"], ["mirror", "tail", "first", "tail", "mirror"], True),
+    ("xm3", "p1", 91.0, "p", 12.5, 2, ["VBP", "VBP"], ["tail", "VDD", "tail"], True),
+    ("xm7", "p1", 97.0, "p", 10, 0.5, ["drive", "drive"], ["QOUT", "VDD", "QOUT"], True),
+    ("xm8", "p1", 100.0, "p", 2, 0.5, ["pbias"], ["pbias", "VDD"], True),
+    ("xm12", "p1", 102.5, "p", 0.42, 0.5, ["RNG"], ["plate", "QOUT"], True),
+    ("xm15", "p1", 105.0, "p", 0.84, 0.15, ["RSTI"], ["rstlate", "VDD"], False),
+    ("xh12", "p1", 107.0, "p", 0.42, 0.15, ["RSTIB"], ["QSENSE", "hsense"], False),
+    ("xh7", "p1", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
+    # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
+    ("xh1 xh2", "p2", 86.0, "p", 15, 20, ["hsense", "hsum", "hsum", "hsense"], ["hleft", "htail", "hright", "htail", "hleft"], True),
+    ("xh3 xh4", "p2", 169.0, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
+    ("xh9", "p2", 211.5, "p", 20, 20, ["hold", "hold"], ["VDD", "VDD", "VDD"], True),
+    ("xh10", "p2", 254.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
+    # holder PMOS units: dummy, xp1..xp8 | xp17 | xp9..xp16, dummy
+    ("xp1-8", "p3", 86.0, "p", 3, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
+    ("xp17", "p3", 234.5, "p", 3, 16, ["hturn"], ["hold", "hpsrc"], False),
+    ("xp9-16", "p3", 252.7, "p", 3, 16, ["hturn"] * 8 + ["VDD"], UNITS_P[::-1], False),
+]
+
+# resistor array: shunt xr1..xr10 (six segments each), holder inputs xr11 and
+# xr12 (26 each), output bias xrg (four); bodies from y = RES_Y
+RES_X, RES_Y, RES_PITCH = 86.0, 14.75, 1.2
+RES_CHANNEL = ["VSS", "SUM"] + TAPS + ["QOUT", "QSENSE", "hsense", "hsum", "drive", "pbias", "first", "zero"]
+SHUNT = sum((series(f"xr{k}", (["SUM"] + TAPS)[k - 1], (TAPS + ["QOUT"])[k - 1], 6, 51.95) for k in range(1, 11)), [])
+HOLDER_R = series("xr11", "QSENSE", "hsense", 26, 52.115) + series("xr12", "SUM", "hsum", 26, 52.115)
+BIAS_R = series("xrg", "drive", "pbias", 4, 33.9)
+
+# capacitors: xcf in the centre of a 3 x 3 array whose other eight are dummies
+# (both plates on QOUT), inside a frame of four plates that make xcb; xcx and
+# xcc below it.
+CF = 6.37                   # xcf, and each dummy
+CF_GAP = 1.4                # between the array's units, and from the array to the frame
+FRAME = 5.41                # frame width: 2 t (4 h + 2 t - 2) = 25.1^2 with h the hole's half side
+MIM_X, MIM_Y = 19.0, 55.0   # centre of xcf
+
+
+def draw_integrator(layout):
+    top = Block(layout, "charge_integrator")
+    top.spines = {net: 41.0 + i * SPINE for i, net in enumerate(INTEGRATOR_SPINES)}
+
+    # channels and guard rings
+    top.channel("res", RES_Y - 3.0, RES_CHANNEL, -TRACK)
+    for name, y, kind, below, above, tallest in INTEGRATOR_ROWS:
+        top.channel(name + ".below", y - GAP, below, -TRACK)
+        top.channel(name + ".above", y + tallest + GAP, above, TRACK)
+
+    # devices
+    for names, row, x, kind, w, l, gates, cols, lvt in INTEGRATOR_DEVICES:
+        y = next(r[1] for r in INTEGRATOR_ROWS if r[0] == row)
+        top.mos(x, y, kind, w, l, gates, cols, row, lvt)
+    top.resistors(RES_X, RES_Y, RES_PITCH, "xhigh", 0.35, SHUNT + HOLDER_R + BIAS_R, "res")
+    xrz = RES_X + (len(SHUNT + HOLDER_R + BIAS_R) + 2) * RES_PITCH
+    top.resistors(xrz, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 1.5), "res")
+
+    # rings: around the resistors, and around each row with its two channels
+    top.ring(84.0, 0.0, xrz + 3.0, 71.0, "p", "VSS", "res")
+    right = {"n1": 187.0, "n3": 402.0, "p1": 113.0, "p2": 278.0, "p3": 402.0}
+    for name, y, kind, below, above, tallest in INTEGRATOR_ROWS:
+        low = y - GAP - (len(below) - 1) * TRACK - 0.95
+        high = y + tallest + GAP + (len(above) - 1) * TRACK + 0.95
+        top.ring(84.0, low, right[name], high, "p" if kind == "n" else "n", "VSS" if kind == "n" else "VDD", name + ".below")
+
+    draw_capacitors(top)
+    top.tracks()
+    top.draw_spines(INTEGRATOR_PORTS)
+    return top.cell
+
+
+def draw_capacitors(top):
+    cx, cy = MIM_X, MIM_Y
+    pitch = CF + CF_GAP
+    hole = 1.5 * CF + CF_GAP + CF_GAP          # half side of the hole in the frame
+    outer = hole + FRAME
+    # shared QOUT plate with a tab on the right for its via
+    top.box("met3", cx - outer - 0.3, cy - outer - 0.3, cx + outer + 0.3, cy + outer + 0.3)
+    top.box("met3", cx + outer, cy - 12.0, cx + outer + 1.8, cy - 10.0)
+    top.via(cx + outer + 1.2, cy - 11.0, "met3", "met4")
+    top.wire("met4", [(cx + outer + 1.2, cy - 11.0), (top.spines["QOUT"], cy - 11.0)], 1.0)
+    top.riser("QOUT", cy - 11.0, "met4")
+    # xcf and its dummies; each dummy's top plate drops to the plate beside it
+    for i in (-1, 0, 1):
+        for j in (-1, 0, 1):
+            x, y = cx + i * pitch - CF / 2, cy + j * pitch - CF / 2
+            top.mim(x, y, CF, CF)
+            if (i, j) != (0, 0):
+                side = (1 if i >= 0 else -1) if j == 0 else 0
+                up = (1 if j >= 0 else -1) if i == 0 or j != 0 else 0
+                tx, ty = cx + i * pitch + side * (CF / 2 + CF_GAP / 2), cy + j * pitch + up * (CF / 2 + CF_GAP / 2)
+                top.wire("met4", [(cx + i * pitch, cy + j * pitch), (tx, ty)], 0.6)
+                top.via(tx, ty, "met3", "met4")
+    # xcf's top plate leaves on met5 for SUM
+    top.via(cx, cy, "met4", "met5")
+    top.wire("met5", [(cx, cy), (top.spines["SUM"], cy)], 1.6)
+    top.via(top.spines["SUM"], cy, "met3", "met5")
+    top.risers.setdefault("SUM", []).append(cy)
+    # xcb: four plates in a frame, joined on met4 at the corners
+    for x1, y1, x2, y2 in ((-outer, hole, outer, outer), (-outer, -outer, outer, -hole),
+                           (-outer, -hole + 1.0, -hole, hole - 1.0), (hole, -hole + 1.0, outer, hole - 1.0)):
+        top.mim(cx + x1, cy + y1, x2 - x1, y2 - y1)
+    for sx in (-1, 1):
+        for sy in (-1, 1):
+            top.box("met4", cx + sx * (outer - 0.2), cy + sy * (hole - 1.2), cx + sx * (hole + 0.2), cy + sy * (hole + 0.2))
+    top.wire("met4", [(cx + outer - 0.5, cy + 11.0), (top.spines["plate"], cy + 11.0)], 1.0)
+    top.riser("plate", cy + 11.0, "met4")
+    # xcx (first over drive) and xcc (zero over QOUT), each on its own met3 plate
+    for x, y, size, top_net, bottom_net in ((cx - 7.85, 19.5, 15.7, "first", "drive"), (cx - 7.0, 2.0, 14.0, "zero", "QOUT")):
+        top.box("met3", x - 0.3, y - 0.3, x + size + 0.3, y + size + 0.3)
+        top.box("met3", x + size, y + 0.5, x + size + 2.0, y + 2.5)
+        top.mim(x, y, size, size)
+        top.via(x + size + 1.4, y + 1.5, "met3", "met4")
+        top.wire("met4", [(x + size + 1.4, y + 1.5), (top.spines[bottom_net], y + 1.5)], 1.0)
+        top.riser(bottom_net, y + 1.5, "met4")
+        top.wire("met4", [(x + size - 0.5, y + size - 2.0), (top.spines[top_net], y + size - 2.0)], 1.0)
+        top.riser(top_net, y + size - 2.0, "met4")
+
+
+def main(arguments):
+    folder = Path(arguments[0] if arguments else "build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_integrator(layout)
+    layout.write(str(folder / "charge_integrator.gds"), db.SaveLayoutOptions())
+    print(f"{folder / 'charge_integrator.gds'}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
