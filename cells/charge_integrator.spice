@@ -163,11 +163,7 @@ xh8  hnsrc   FRZB    VSS    VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 xh9  VDD     hold    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=40   l=20   ad=11.6  as=11.6  pd=80.58 ps=80.58  $ 5 pF, inverted at every corner
 xh10 SUM     hold    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long for Vov near 0.5 V at 125 nA
 
-* wire loads
-cw1  SUM    VSS    10f
-cw2  QOUT   VSS    20f
-cw3  first  VSS    5f
-cw4  drive  VSS    5f
-cw5  plate  VSS    5f
+* The estimated wire loads (10 fF on SUM, 20 fF on QOUT, 5 fF on first, drive
+* and plate) are gone: the block is drawn, and its extraction carries them.
 
 .ends charge_integrator

@@ -119,7 +119,7 @@ class Block:
 
     def draw_spines(self, ports):
         for net, x in self.spines.items():
-            low, high = min(self.risers[net]), max(self.risers[net])
+            low, high = min(self.risers[net]), max(max(self.risers[net]), min(self.risers[net]) + 1.0)
             self.box("met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
             if net in ports:
                 self.label(net, x, high)
@@ -354,7 +354,7 @@ def draw_integrator(layout):
     top.resistors(xrz, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 1.5), "res")
 
     # rings: around the resistors, and around each row with its two channels
-    top.ring(84.0, 0.0, xrz + 3.0, 71.0, "p", "VSS", "res")
+    top.ring(84.0, 0.0, xrz + 4.5, 71.0, "p", "VSS", "res")
     right = {"n1": 187.0, "n3": 402.0, "p1": 113.0, "p2": 278.0, "p3": 402.0}
     for name, y, kind, below, above, tallest in INTEGRATOR_ROWS:
         low = y - GAP - (len(below) - 1) * TRACK - 0.95
