@@ -117,9 +117,12 @@ class Block:
         self.via(x, y, *sorted((metal, "met3"), key=METALS.index))
         self.risers.setdefault(net, []).append(y)
 
-    def draw_spines(self, ports):
+    def draw_spines(self, ports, supplies=()):
+        everywhere = [y for ys in self.risers.values() for y in ys]
         for net, x in self.spines.items():
             low, high = min(self.risers[net]), max(max(self.risers[net]), min(self.risers[net]) + 1.0)
+            if net in supplies:
+                low, high = min(everywhere), max(everywhere)
             self.box("met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
             if net in ports:
                 self.label(net, x, high)
@@ -250,8 +253,11 @@ def series(name, first, last, count, length):
 INTEGRATOR_PORTS = ["SUM", "SENSE", "QOUT", "QSENSE", "VSUM", "VBN", "VBP", "VBH",
                     "RNG", "RNGB", "RSTI", "RSTIB", "FRZ", "FRZB", "VDD", "VSS"]
 
-# met3 spines, left to right
-INTEGRATOR_SPINES = INTEGRATOR_PORTS + [
+# met3 spines, left to right: SUM between the two supplies, which run the
+# whole height and shield it from QOUT and the rest
+INTEGRATOR_SPINES = [
+    "QOUT", "VSS", "SUM", "VDD", "SENSE", "QSENSE", "VSUM", "VBN", "VBP", "VBH",
+    "RNG", "RNGB", "RSTI", "RSTIB", "FRZ", "FRZB",
     "first", "drive", "zero", "plate", "pbias", "mirror", "rstlate", "hsense", "hsum",
     "hleft", "hturn", "hright", "hold", "hnsrc", "hpsrc",
     "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "tap8", "tap9"]
@@ -308,23 +314,25 @@ INTEGRATOR_DEVICES = [
     ("xh12", "p1", 107.0, "p", 0.42, 0.15, ["RSTIB"], ["QSENSE", "hsense"], False),
     ("xh7", "p1", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
     # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
-    ("xh1 xh2", "p2", 86.0, "p", 15, 20, ["hsense", "hsum", "hsum", "hsense"], ["hleft", "htail", "hright", "htail", "hleft"], True),
-    ("xh3 xh4", "p2", 169.0, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
-    ("xh9", "p2", 211.5, "p", 20, 20, ["hold", "hold"], ["VDD", "VDD", "VDD"], True),
-    ("xh10", "p2", 254.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
+    ("xh10", "p2", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
+    ("xh1 xh2", "p2", 108.5, "p", 15, 20, ["hsense", "hsum", "hsum", "hsense"], ["hleft", "htail", "hright", "htail", "hleft"], True),
+    ("xh3 xh4", "p2", 191.5, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
+    ("xh9", "p2", 234.0, "p", 20, 20, ["hold", "hold"], ["VDD", "VDD", "VDD"], True),
     # holder PMOS units: dummy, xp1..xp8 | xp17 | xp9..xp16, dummy
     ("xp1-8", "p3", 86.0, "p", 3, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
     ("xp17", "p3", 234.5, "p", 3, 16, ["hturn"], ["hold", "hpsrc"], False),
     ("xp9-16", "p3", 252.7, "p", 3, 16, ["hturn"] * 8 + ["VDD"], UNITS_P[::-1], False),
 ]
 
-# resistor array: shunt xr1..xr10 (six segments each), holder inputs xr11 and
-# xr12 (26 each), output bias xrg (four); bodies from y = RES_Y
-RES_X, RES_Y, RES_PITCH = 86.0, 14.75, 1.2
-RES_CHANNEL = ["VSS", "SUM"] + TAPS + ["QOUT", "QSENSE", "hsense", "hsum", "drive", "pbias", "first", "zero"]
-SHUNT = sum((series(f"xr{k}", (["SUM"] + TAPS)[k - 1], (TAPS + ["QOUT"])[k - 1], 6, 51.95) for k in range(1, 11)), [])
-HOLDER_R = series("xr11", "QSENSE", "hsense", 26, 52.115) + series("xr12", "SUM", "hsum", 26, 52.115)
+# resistors, left to right: the compensation zero xrz (res_high_po, two
+# segments), the output bias xrg (four), then one array of 0.35 um xhigh_po
+# segments from x = RES_X: xr12 (26, ending at SUM), the shunt xr1..xr10 (six
+# each) and xr11 (26). Bodies stand from y = RES_Y; SUM's two ends meet.
+RES_Z_X, RES_X, RES_Y, RES_PITCH = 86.0, 91.0, 14.75, 1.2
+RES_CHANNEL = ["VSS", "first", "zero", "drive", "pbias", "SUM"] + TAPS + ["QOUT", "QSENSE", "hsense", "hsum"]
 BIAS_R = series("xrg", "drive", "pbias", 4, 33.9)
+SHUNT = sum((series(f"xr{k}", (["SUM"] + TAPS)[k - 1], (TAPS + ["QOUT"])[k - 1], 6, 51.95) for k in range(1, 11)), [])
+HOLDER_R = series("xr12", "hsum", "SUM", 26, 52.115), series("xr11", "QSENSE", "hsense", 26, 52.115)
 
 # capacitors: xcf in the centre of a 3 x 3 array whose other eight are dummies
 # (both plates on QOUT), inside a frame of four plates that make xcb; xcx and
@@ -349,12 +357,12 @@ def draw_integrator(layout):
     for names, row, x, kind, w, l, gates, cols, lvt in INTEGRATOR_DEVICES:
         y = next(r[1] for r in INTEGRATOR_ROWS if r[0] == row)
         top.mos(x, y, kind, w, l, gates, cols, row, lvt)
-    top.resistors(RES_X, RES_Y, RES_PITCH, "xhigh", 0.35, SHUNT + HOLDER_R + BIAS_R, "res")
-    xrz = RES_X + (len(SHUNT + HOLDER_R + BIAS_R) + 2) * RES_PITCH
-    top.resistors(xrz, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 1.5), "res")
+    top.resistors(RES_Z_X, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 1.5), "res")
+    array = BIAS_R + HOLDER_R[0] + SHUNT + HOLDER_R[1]
+    top.resistors(RES_X, RES_Y, RES_PITCH, "xhigh", 0.35, array, "res")
 
     # rings: around the resistors, and around each row with its two channels
-    top.ring(84.0, 0.0, xrz + 4.5, 71.0, "p", "VSS", "res")
+    top.ring(84.0, 0.0, RES_X + len(array) * RES_PITCH + 1.5, 71.0, "p", "VSS", "res")
     right = {"n1": 187.0, "n3": 402.0, "p1": 113.0, "p2": 278.0, "p3": 402.0}
     for name, y, kind, below, above, tallest in INTEGRATOR_ROWS:
         low = y - GAP - (len(below) - 1) * TRACK - 0.95
@@ -363,7 +371,7 @@ def draw_integrator(layout):
 
     draw_capacitors(top)
     top.tracks()
-    top.draw_spines(INTEGRATOR_PORTS)
+    top.draw_spines(INTEGRATOR_PORTS, ("VDD", "VSS"))
     return top.cell
 
 
