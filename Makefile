@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG  := signoff/okelo_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: chain sipm pytest signoff pending test clean
+.PHONY: chain sipm pytest gds signoff pending test clean
 
 # whole chain at the typical corner
 chain:
@@ -24,7 +25,11 @@ sipm:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn blocks, from the layout script (needs the klayout module)
+gds:
+	$(PYTHON_EXE) layout/okelo_core.py build/gds
+
+signoff: gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
