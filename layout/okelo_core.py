@@ -269,13 +269,13 @@ TAPS = [f"tap{k}" for k in range(1, 10)]
 INTEGRATOR_ROWS = [
     ("n1", 87.5, "n", ["VSS", "mirror", "first", "QOUT", "pbias", "plate", "SUM", "rstlate", "QSENSE",
                        "hsense", "hnsrc", "hleft", "hturn"] + TAPS,
-     ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "rstlate", "FRZB", "hleft"], 8),
-    ("n3", 107.5, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 2),
+     ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "rstlate", "FRZB", "hleft", "hturn"], 8),
+    ("n3", 108.0, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 2),
     ("p1", 122.5, "p", ["VDD", "mirror", "tail", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
                         "hsense", "hpsrc"],
      ["SENSE", "VSUM", "VBP", "drive", "pbias", "RNG", "RSTI", "RSTIB", "FRZ"], 12.5),
-    ("p2", 149.0, "p", ["VDD", "hleft", "htail", "hright", "hstack", "SUM"], ["hsense", "hsum", "VBH", "hold"], 20),
-    ("p3", 178.5, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 3),
+    ("p2", 149.0, "p", ["VDD", "hleft", "htail", "hright", "hstack", "SUM"], ["hsense", "hsum", "VBH", "hold", "hleft"], 20),
+    ("p3", 179.5, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 3),
 ]
 
 UNITS_N = ["VSS", "VSS"] + ["hright", "VSS"] * 4     # dummy, then eight units
@@ -299,7 +299,8 @@ INTEGRATOR_DEVICES = [
 ] + [
     (f"xd{k}", "n1", 110.0 + 4 * k, "n", 0.42, 0.15, ["rstlate"], [f"tap{k}", f"tap{k}"], False) for k in range(1, 10)
 ] + [
-    ("xh5 xh6", "n1", 152.0, "n", 8, 16, ["hleft", "hleft"], ["hleft", "VSS", "hturn"], False),
+    # holder mirror pair between dummies whose three terminals share a net
+    ("xh5 xh6", "n1", 152.0, "n", 8, 16, ["hleft"] * 3 + ["hturn"], ["hleft", "hleft", "VSS", "hturn", "hturn"], False),
     # holder NMOS units: dummy, xn1..xn8 | xn17 | xn9..xn16, dummy
     ("xn1-8", "n3", 86.0, "n", 2, 16, ["VSS"] + ["hright"] * 8, UNITS_N, False),
     ("xn17", "n3", 234.5, "n", 2, 16, ["hright"], ["hold", "hnsrc"], False),
@@ -315,9 +316,10 @@ INTEGRATOR_DEVICES = [
     ("xh7", "p1", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
     # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
     ("xh10", "p2", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
-    ("xh1 xh2", "p2", 108.5, "p", 15, 20, ["hsense", "hsum", "hsum", "hsense"], ["hleft", "htail", "hright", "htail", "hleft"], True),
-    ("xh3 xh4", "p2", 191.5, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
-    ("xh9", "p2", 234.0, "p", 20, 20, ["hold", "hold"], ["VDD", "VDD", "VDD"], True),
+    ("xh1 xh2", "p2", 108.5, "p", 15, 20, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
+     ["hleft", "hleft", "htail", "hright", "htail", "hleft", "hleft"], True),
+    ("xh3 xh4", "p2", 232.0, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
+    ("xh9", "p2", 274.5, "p", 20, 20, ["hold", "hold"], ["VDD", "VDD", "VDD"], True),
     # holder PMOS units: dummy, xp1..xp8 | xp17 | xp9..xp16, dummy
     ("xp1-8", "p3", 86.0, "p", 3, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
     ("xp17", "p3", 234.5, "p", 3, 16, ["hturn"], ["hold", "hpsrc"], False),
@@ -363,7 +365,7 @@ def draw_integrator(layout):
 
     # rings: around the resistors, and around each row with its two channels
     top.ring(84.0, 0.0, RES_X + len(array) * RES_PITCH + 1.5, 71.0, "p", "VSS", "res")
-    right = {"n1": 187.0, "n3": 402.0, "p1": 113.0, "p2": 278.0, "p3": 402.0}
+    right = {"n1": 220.0, "n3": 402.0, "p1": 113.0, "p2": 318.0, "p3": 402.0}
     for name, y, kind, below, above, tallest in INTEGRATOR_ROWS:
         low = y - GAP - (len(below) - 1) * TRACK - 0.95
         high = y + tallest + GAP + (len(above) - 1) * TRACK + 0.95
