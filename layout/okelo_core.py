@@ -23,7 +23,7 @@ LAYER = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "met3_label": (70, 5), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44), "npc": (95, 20), "capm": (89, 44), "urpm": (79, 20), "rpm": (86, 20),
-    "polyres": (66, 13), "boundary": (235, 4),
+    "polyres": (66, 13),
 }
 
 # via: cut layer, cut size, lower metal and its pad, upper metal and its pad
@@ -38,6 +38,8 @@ METALS = ["met1", "met2", "met3", "met4", "met5"]
 TRACK = 0.6     # pitch of met2 tracks in a channel
 SPINE = 1.0     # pitch of met3 spines
 GAP = 1.0       # from a row's diffusion to its first track, both sides
+SPINE_X = 41.0  # first spine
+ROW_X = 84.0    # left side of every guard ring
 
 
 def snap(value):
@@ -118,6 +120,7 @@ class Block:
         self.risers.setdefault(net, []).append(y)
 
     def draw_spines(self, ports, supplies=()):
+        """Each spine between its lowest and highest via, the supplies over the whole height; ports labelled."""
         everywhere = [y for ys in self.risers.values() for y in ys]
         for net, x in self.spines.items():
             low, high = min(self.risers[net]), max(max(self.risers[net]), min(self.risers[net]) + 1.0)
@@ -144,18 +147,22 @@ class Block:
         self.box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
         if lvt:
             self.box("lvtn", x - 0.18, y - 0.18, x + width + 0.18, y + w + 0.18)
-        licons, mcons = int((w - 0.29) / 0.34 + 1e-6) + 1, int((w - 0.29) / 0.36 + 1e-6) + 1
-        first_licon = y + snap((w - (licons - 1) * 0.34 - 0.17) / 2)
-        first_mcon = y + snap((w - (mcons - 1) * 0.36 - 0.17) / 2)
+
+        def column(count, step):
+            """Bottoms of count contacts at step, centred on the diffusion."""
+            first = y + snap((w - (count - 1) * step - 0.17) / 2)
+            return [first + k * step for k in range(count)]
+
+        licons = column(int((w - 0.29) / 0.34 + 1e-6) + 1, 0.34)
+        mcons = column(int((w - 0.29) / 0.36 + 1e-6) + 1, 0.36)
         for i, net in enumerate(cols):
             c = x + 0.145 + i * pitch
-            for k in range(licons):
-                self.box("licon", c - 0.085, first_licon + k * 0.34, c + 0.085, first_licon + k * 0.34 + 0.17)
-            for k in range(mcons):
-                self.box("mcon", c - 0.085, first_mcon + k * 0.36, c + 0.085, first_mcon + k * 0.36 + 0.17)
-            top = first_licon + (licons - 1) * 0.34 + 0.17 + 0.08
-            self.box("li", c - 0.085, min(first_licon - 0.08, first_mcon), c + 0.085, max(top, first_mcon + (mcons - 1) * 0.36 + 0.17))
-            self.stub(row + ".below", net, c, first_mcon + (mcons - 1) * 0.36 + 0.23)
+            for bottom in licons:
+                self.box("licon", c - 0.085, bottom, c + 0.085, bottom + 0.17)
+            for bottom in mcons:
+                self.box("mcon", c - 0.085, bottom, c + 0.085, bottom + 0.17)
+            self.box("li", c - 0.085, min(licons[0] - 0.08, mcons[0]), c + 0.085, max(licons[-1] + 0.25, mcons[-1] + 0.17))
+            self.stub(row + ".below", net, c, mcons[-1] + 0.23)
         for j, net in enumerate(gates):
             g = x + 0.29 + j * pitch + l / 2
             half = max(l / 2, 0.135)
@@ -168,29 +175,27 @@ class Block:
         self.box("npc", x + 0.29 + l / 2 - 0.185, y + w + 0.19, x + 0.29 + (n - 1) * pitch + l / 2 + 0.185, y + w + 0.56)
 
     def ring(self, x1, y1, x2, y2, kind, net, channel):
-        """Guard ring of substrate (p) or well (n) taps inside the box, on met1.
+        """Guard ring of p taps (substrate) or n taps (in an nwell) just inside the box.
 
         Its left side meets the net's track in the channel with a via.
         """
         band = 0.41
-        for bx1, by1, bx2, by2 in ((x1, y1, x2, y1 + band), (x1, y2 - band, x2, y2),
-                                   (x1, y1, x1 + band, y2), (x2 - band, y1, x2, y2)):
-            self.box("tap", bx1, by1, bx2, by2)
-            self.box("psdm" if kind == "p" else "nsdm", bx1 - 0.125, by1 - 0.125, bx2 + 0.125, by2 + 0.125)
-            cx, cy = (bx1 + bx2) / 2, (by1 + by2) / 2
-            horizontal = bx2 - bx1 > by2 - by1
-            self.box("li", bx1 + 0.12 if not horizontal else bx1, by1 + 0.12 if horizontal else by1,
-                     bx2 - 0.12 if not horizontal else bx2, by2 - 0.12 if horizontal else by2)
-            self.box("met1", bx1 + 0.045 if not horizontal else bx1, by1 + 0.045 if horizontal else by1,
-                     bx2 - 0.045 if not horizontal else bx2, by2 - 0.045 if horizontal else by2)
-            length = (bx2 - bx1) if horizontal else (by2 - by1)
-            for k in range(int((length - 1.0) / 1.0)):
-                at = (bx1 if horizontal else by1) + 0.6 + k * 1.0
-                for cut in ("licon", "mcon"):
-                    if horizontal:
-                        self.box(cut, at, cy - 0.085, at + 0.17, cy + 0.085)
-                    else:
-                        self.box(cut, cx - 0.085, at, cx + 0.085, at + 0.17)
+
+        def strip(layer, horizontal, start, end, centre, half):
+            if horizontal:
+                self.box(layer, start, centre - half, end, centre + half)
+            else:
+                self.box(layer, centre - half, start, centre + half, end)
+
+        for horizontal, start, end, centre in ((True, x1, x2, y1 + band / 2), (True, x1, x2, y2 - band / 2),
+                                               (False, y1, y2, x1 + band / 2), (False, y1, y2, x2 - band / 2)):
+            strip("tap", horizontal, start, end, centre, band / 2)
+            strip("psdm" if kind == "p" else "nsdm", horizontal, start - 0.125, end + 0.125, centre, band / 2 + 0.125)
+            strip("li", horizontal, start, end, centre, 0.085)
+            strip("met1", horizontal, start, end, centre, 0.16)
+            for k in range(int(end - start - 1.0)):
+                strip("licon", horizontal, start + 0.6 + k, start + 0.77 + k, centre, 0.085)
+                strip("mcon", horizontal, start + 0.6 + k, start + 0.77 + k, centre, 0.085)
         if kind == "n":
             self.box("nwell", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
         self.square("via1", x1 + band / 2, self.channels[channel][net], 0.15)
@@ -228,16 +233,15 @@ class Block:
         self.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
         self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
 
-    def mim(self, x, y, w, l, vias=True):
+    def mim(self, x, y, w, l):
         """cap_mim_m3_1 of w by l from (x, y): the top plate on met4; the met3 plate is the caller's."""
         self.box("capm", x, y, x + w, y + l)
         self.box("met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
-        if vias:
-            nx, ny = int((w - 0.7) / 0.8) + 1, int((l - 0.7) / 0.8) + 1
-            x0, y0 = x + snap((w - (nx - 1) * 0.8) / 2), y + snap((l - (ny - 1) * 0.8) / 2)
-            for i in range(nx):
-                for j in range(ny):
-                    self.square("via3", x0 + i * 0.8, y0 + j * 0.8, 0.2)
+        nx, ny = int((w - 0.7) / 0.8) + 1, int((l - 0.7) / 0.8) + 1
+        x0, y0 = x + snap((w - (nx - 1) * 0.8) / 2), y + snap((l - (ny - 1) * 0.8) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.square("via3", x0 + i * 0.8, y0 + j * 0.8, 0.2)
 
 
 def series(name, first, last, count, length):
@@ -265,17 +269,18 @@ INTEGRATOR_SPINES = [
 TAPS = [f"tap{k}" for k in range(1, 10)]
 
 # rows: name, diffusion bottom y, kind, nets of the channel below (nearest
-# first), nets of the channel above (nearest first), tallest device
+# first), nets of the channel above (nearest first), right side of its ring.
+# The script checks that rings and devices keep apart when sizes change.
 INTEGRATOR_ROWS = [
-    ("n1", 87.5, "n", ["VSS", "mirror", "first", "QOUT", "pbias", "plate", "SUM", "rstlate", "QSENSE",
+    ("nmos", 87.5, "n", ["VSS", "mirror", "first", "QOUT", "pbias", "plate", "SUM", "rstlate", "QSENSE",
                        "hsense", "hnsrc", "hleft", "hturn"] + TAPS,
-     ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "rstlate", "FRZB", "hleft", "hturn"], 8),
-    ("n3", 108.0, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 2),
-    ("p1", 122.5, "p", ["VDD", "mirror", "tail", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
+     ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "rstlate", "FRZB", "hleft", "hturn"], 220.0),
+    ("nunits", 108.0, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 402.0),
+    ("pmos", 122.5, "p", ["VDD", "mirror", "tail", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
                         "hsense", "hpsrc"],
-     ["SENSE", "VSUM", "VBP", "drive", "pbias", "RNG", "RSTI", "RSTIB", "FRZ"], 12.5),
-    ("p2", 149.0, "p", ["VDD", "hleft", "htail", "hright", "hstack", "SUM"], ["hsense", "hsum", "VBH", "hold", "hleft"], 20),
-    ("p3", 179.5, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 3),
+     ["SENSE", "VSUM", "VBP", "drive", "pbias", "RNG", "RSTI", "RSTIB", "FRZ"], 113.0),
+    ("holder", 149.0, "p", ["VDD", "hleft", "htail", "hright", "hstack", "SUM"], ["hsense", "hsum", "VBH", "hold", "hleft"], 318.0),
+    ("punits", 179.5, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 402.0),
 ]
 
 UNITS_N = ["VSS", "VSS"] + ["hright", "VSS"] * 4     # dummy, then eight units
@@ -284,46 +289,46 @@ UNITS_P = ["VDD", "VDD"] + ["hturn", "VDD"] * 4
 # devices: name(s), row, x, kind, w, l, gates, columns, lvt
 INTEGRATOR_DEVICES = [
     # OTA and switches, NMOS
-    ("xm4 xm5", "n1", 86.0, "n", 2, 0.5, ["mirror", "mirror"], ["mirror", "VSS", "first"], True),
-    ("xm6", "n1", 89.0, "n", 4, 0.5, ["first", "first"], ["QOUT", "VSS", "QOUT"], True),
-    ("xm9", "n1", 92.0, "n", 5, 2, ["VBN"], ["pbias", "VSS"], False),
-    ("xm10", "n1", 96.0, "n", 5, 0.15, ["RNG"], ["plate", "SUM"], False),
-    ("xm11", "n1", 98.0, "n", 0.42, 0.15, ["RNGB"], ["plate", "QOUT"], False),
-    ("xm13", "n1", 100.0, "n", 0.84, 0.15, ["RSTI"], ["QOUT", "SUM"], False),
-    ("xm14", "n1", 102.0, "n", 0.42, 0.15, ["rstlate"], ["SUM", "SUM"], False),
-    ("xm16", "n1", 104.0, "n", 0.42, 0.15, ["RSTI"], ["rstlate", "VSS"], False),
-    ("xh11", "n1", 106.0, "n", 0.42, 0.15, ["RSTI"], ["QSENSE", "hsense"], False),
-    ("xh8", "n1", 108.0, "n", 0.42, 0.15, ["FRZB"], ["hnsrc", "VSS"], False),
+    ("xm4 xm5", "nmos", 86.0, "n", 2, 0.5, ["mirror", "mirror"], ["mirror", "VSS", "first"], True),
+    ("xm6", "nmos", 89.0, "n", 4, 0.5, ["first", "first"], ["QOUT", "VSS", "QOUT"], True),
+    ("xm9", "nmos", 92.0, "n", 5, 2, ["VBN"], ["pbias", "VSS"], False),
+    ("xm10", "nmos", 96.0, "n", 5, 0.15, ["RNG"], ["plate", "SUM"], False),
+    ("xm11", "nmos", 98.0, "n", 0.42, 0.15, ["RNGB"], ["plate", "QOUT"], False),
+    ("xm13", "nmos", 100.0, "n", 0.84, 0.15, ["RSTI"], ["QOUT", "SUM"], False),
+    ("xm14", "nmos", 102.0, "n", 0.42, 0.15, ["rstlate"], ["SUM", "SUM"], False),
+    ("xm16", "nmos", 104.0, "n", 0.42, 0.15, ["RSTI"], ["rstlate", "VSS"], False),
+    ("xh11", "nmos", 106.0, "n", 0.42, 0.15, ["RSTI"], ["QSENSE", "hsense"], False),
+    ("xh8", "nmos", 108.0, "n", 0.42, 0.15, ["FRZB"], ["hnsrc", "VSS"], False),
 ] + [
-    (f"xs{k}", "n1", 108.0 + 4 * k, "n", 0.84, 0.15, ["RSTI"], [f"tap{k}", "QOUT"], False) for k in range(1, 10)
+    (f"xs{k}", "nmos", 108.0 + 4 * k, "n", 0.84, 0.15, ["RSTI"], [f"tap{k}", "QOUT"], False) for k in range(1, 10)
 ] + [
-    (f"xd{k}", "n1", 110.0 + 4 * k, "n", 0.42, 0.15, ["rstlate"], [f"tap{k}", f"tap{k}"], False) for k in range(1, 10)
+    (f"xd{k}", "nmos", 110.0 + 4 * k, "n", 0.42, 0.15, ["rstlate"], [f"tap{k}", f"tap{k}"], False) for k in range(1, 10)
 ] + [
     # holder mirror pair between dummies whose three terminals share a net
-    ("xh5 xh6", "n1", 152.0, "n", 8, 16, ["hleft"] * 3 + ["hturn"], ["hleft", "hleft", "VSS", "hturn", "hturn"], False),
+    ("xh5 xh6", "nmos", 152.0, "n", 8, 16, ["hleft"] * 3 + ["hturn"], ["hleft", "hleft", "VSS", "hturn", "hturn"], False),
     # holder NMOS units: dummy, xn1..xn8 | xn17 | xn9..xn16, dummy
-    ("xn1-8", "n3", 86.0, "n", 2, 16, ["VSS"] + ["hright"] * 8, UNITS_N, False),
-    ("xn17", "n3", 234.5, "n", 2, 16, ["hright"], ["hold", "hnsrc"], False),
-    ("xn9-16", "n3", 252.7, "n", 2, 16, ["hright"] * 8 + ["VSS"], UNITS_N[::-1], False),
+    ("xn1-8", "nunits", 86.0, "n", 2, 16, ["VSS"] + ["hright"] * 8, UNITS_N, False),
+    ("xn17", "nunits", 234.5, "n", 2, 16, ["hright"], ["hold", "hnsrc"], False),
+    ("xn9-16", "nunits", 252.7, "n", 2, 16, ["hright"] * 8 + ["VSS"], UNITS_N[::-1], False),
     # OTA and switches, PMOS
-    ("xm1 xm2", "p1", 86.0, "p", 10, 0.5, ["SENSE", "VSUM", "VSUM", "SENSE"], ["mirror", "tail", "first", "tail", "mirror"], True),
-    ("xm3", "p1", 91.0, "p", 12.5, 2, ["VBP", "VBP"], ["tail", "VDD", "tail"], True),
-    ("xm7", "p1", 97.0, "p", 10, 0.5, ["drive", "drive"], ["QOUT", "VDD", "QOUT"], True),
-    ("xm8", "p1", 100.0, "p", 2, 0.5, ["pbias"], ["pbias", "VDD"], True),
-    ("xm12", "p1", 102.5, "p", 0.42, 0.5, ["RNG"], ["plate", "QOUT"], True),
-    ("xm15", "p1", 105.0, "p", 0.84, 0.15, ["RSTI"], ["rstlate", "VDD"], False),
-    ("xh12", "p1", 107.0, "p", 0.42, 0.15, ["RSTIB"], ["QSENSE", "hsense"], False),
-    ("xh7", "p1", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
+    ("xm1 xm2", "pmos", 86.0, "p", 10, 0.5, ["SENSE", "VSUM", "VSUM", "SENSE"], ["mirror", "tail", "first", "tail", "mirror"], True),
+    ("xm3", "pmos", 91.0, "p", 12.5, 2, ["VBP", "VBP"], ["tail", "VDD", "tail"], True),
+    ("xm7", "pmos", 97.0, "p", 10, 0.5, ["drive", "drive"], ["QOUT", "VDD", "QOUT"], True),
+    ("xm8", "pmos", 100.0, "p", 2, 0.5, ["pbias"], ["pbias", "VDD"], True),
+    ("xm12", "pmos", 102.5, "p", 0.42, 0.5, ["RNG"], ["plate", "QOUT"], True),
+    ("xm15", "pmos", 105.0, "p", 0.84, 0.15, ["RSTI"], ["rstlate", "VDD"], False),
+    ("xh12", "pmos", 107.0, "p", 0.42, 0.15, ["RSTIB"], ["QSENSE", "hsense"], False),
+    ("xh7", "pmos", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
     # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
-    ("xh10", "p2", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
-    ("xh1 xh2", "p2", 108.5, "p", 15, 20, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
+    ("xh10", "holder", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
+    ("xh1 xh2", "holder", 108.5, "p", 15, 20, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
      ["hleft", "hleft", "htail", "hright", "htail", "hleft", "hleft"], True),
-    ("xh3 xh4", "p2", 232.0, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
-    ("xh9", "p2", 274.5, "p", 20, 20, ["hold", "hold"], ["VDD", "VDD", "VDD"], True),
+    ("xh3 xh4", "holder", 232.0, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
+    ("xh9", "holder", 274.5, "p", 20, 20, ["hold", "hold"], ["VDD", "VDD", "VDD"], True),
     # holder PMOS units: dummy, xp1..xp8 | xp17 | xp9..xp16, dummy
-    ("xp1-8", "p3", 86.0, "p", 3, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
-    ("xp17", "p3", 234.5, "p", 3, 16, ["hturn"], ["hold", "hpsrc"], False),
-    ("xp9-16", "p3", 252.7, "p", 3, 16, ["hturn"] * 8 + ["VDD"], UNITS_P[::-1], False),
+    ("xp1-8", "punits", 86.0, "p", 3, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
+    ("xp17", "punits", 234.5, "p", 3, 16, ["hturn"], ["hold", "hpsrc"], False),
+    ("xp9-16", "punits", 252.7, "p", 3, 16, ["hturn"] * 8 + ["VDD"], UNITS_P[::-1], False),
 ]
 
 # resistors, left to right: the compensation zero xrz (res_high_po, two
@@ -334,7 +339,9 @@ RES_Z_X, RES_X, RES_Y, RES_PITCH = 86.0, 91.0, 14.75, 1.2
 RES_CHANNEL = ["VSS", "first", "zero", "drive", "pbias", "SUM"] + TAPS + ["QOUT", "QSENSE", "hsense", "hsum"]
 BIAS_R = series("xrg", "drive", "pbias", 4, 33.9)
 SHUNT = sum((series(f"xr{k}", (["SUM"] + TAPS)[k - 1], (TAPS + ["QOUT"])[k - 1], 6, 51.95) for k in range(1, 11)), [])
-HOLDER_R = series("xr12", "hsum", "SUM", 26, 52.115), series("xr11", "QSENSE", "hsense", 26, 52.115)
+XR11 = series("xr11", "QSENSE", "hsense", 26, 52.115)
+XR12 = series("xr12", "hsum", "SUM", 26, 52.115)
+RES_ARRAY = BIAS_R + XR12 + SHUNT + XR11
 
 # capacitors: xcf in the centre of a 3 x 3 array whose other eight are dummies
 # (both plates on QOUT), inside a frame of four plates that make xcb; xcx and
@@ -347,29 +354,35 @@ MIM_X, MIM_Y = 19.0, 55.0   # centre of xcf
 
 def draw_integrator(layout):
     top = Block(layout, "charge_integrator")
-    top.spines = {net: 41.0 + i * SPINE for i, net in enumerate(INTEGRATOR_SPINES)}
+    top.spines = {net: SPINE_X + i * SPINE for i, net in enumerate(INTEGRATOR_SPINES)}
 
-    # channels and guard rings
+    # channels, each row's from its tallest device
     top.channel("res", RES_Y - 3.0, RES_CHANNEL, -TRACK)
-    for name, y, kind, below, above, tallest in INTEGRATOR_ROWS:
+    rings = [(ROW_X, 0.0, RES_X + len(RES_ARRAY) * RES_PITCH + 1.5, 71.0)]
+    for name, y, kind, below, above, right in INTEGRATOR_ROWS:
+        devices = [d for d in INTEGRATOR_DEVICES if d[1] == name]
+        tallest = max(w for _, _, _, _, w, _, _, _, _ in devices)
         top.channel(name + ".below", y - GAP, below, -TRACK)
         top.channel(name + ".above", y + tallest + GAP, above, TRACK)
+        rings.append((ROW_X, y - GAP - (len(below) - 1) * TRACK - 0.95, right, y + tallest + GAP + (len(above) - 1) * TRACK + 0.95))
+        edges = sorted((x, x + len(gates) * l + (len(gates) + 1) * 0.29) for _, _, x, _, _, l, gates, _, _ in devices)
+        spans = [ROW_X + 0.5] + [edge for span in edges for edge in span] + [right - 0.5]
+        assert all(b - a >= 1.0 for a, b in zip(spans[::2], spans[1::2])), f"devices of row {name} overlap"
+    wells = [False] + [kind == "p" for _, _, kind, _, _, _ in INTEGRATOR_ROWS]
+    assert all(b[1] - a[3] >= (2.0 if both else 1.2) for a, b, both in zip(rings, rings[1:], map(all, zip(wells, wells[1:])))), \
+        "rows overlap"
 
     # devices
     for names, row, x, kind, w, l, gates, cols, lvt in INTEGRATOR_DEVICES:
         y = next(r[1] for r in INTEGRATOR_ROWS if r[0] == row)
         top.mos(x, y, kind, w, l, gates, cols, row, lvt)
     top.resistors(RES_Z_X, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 1.5), "res")
-    array = BIAS_R + HOLDER_R[0] + SHUNT + HOLDER_R[1]
-    top.resistors(RES_X, RES_Y, RES_PITCH, "xhigh", 0.35, array, "res")
+    top.resistors(RES_X, RES_Y, RES_PITCH, "xhigh", 0.35, RES_ARRAY, "res")
 
-    # rings: around the resistors, and around each row with its two channels
-    top.ring(84.0, 0.0, RES_X + len(array) * RES_PITCH + 1.5, 71.0, "p", "VSS", "res")
-    right = {"n1": 220.0, "n3": 402.0, "p1": 113.0, "p2": 318.0, "p3": 402.0}
-    for name, y, kind, below, above, tallest in INTEGRATOR_ROWS:
-        low = y - GAP - (len(below) - 1) * TRACK - 0.95
-        high = y + tallest + GAP + (len(above) - 1) * TRACK + 0.95
-        top.ring(84.0, low, right[name], high, "p" if kind == "n" else "n", "VSS" if kind == "n" else "VDD", name + ".below")
+    # guard rings: around the resistors, and around each row with its two channels
+    top.ring(*rings[0], "p", "VSS", "res")
+    for (name, _, kind, _, _, _), ring in zip(INTEGRATOR_ROWS, rings[1:]):
+        top.ring(*ring, "p" if kind == "n" else "n", "VSS" if kind == "n" else "VDD", name + ".below")
 
     draw_capacitors(top)
     top.tracks()
@@ -394,9 +407,8 @@ def draw_capacitors(top):
             x, y = cx + i * pitch - CF / 2, cy + j * pitch - CF / 2
             top.mim(x, y, CF, CF)
             if (i, j) != (0, 0):
-                side = (1 if i >= 0 else -1) if j == 0 else 0
-                up = (1 if j >= 0 else -1) if i == 0 or j != 0 else 0
-                tx, ty = cx + i * pitch + side * (CF / 2 + CF_GAP / 2), cy + j * pitch + up * (CF / 2 + CF_GAP / 2)
+                dx, dy = (i, 0) if j == 0 else (0, j)      # outwards, away from xcf
+                tx, ty = cx + i * pitch + dx * (CF + CF_GAP) / 2, cy + j * pitch + dy * (CF + CF_GAP) / 2
                 top.wire("met4", [(cx + i * pitch, cy + j * pitch), (tx, ty)], 0.6)
                 top.via(tx, ty, "met3", "met4")
     # xcf's top plate leaves on met5 for SUM
