@@ -2,9 +2,10 @@
 * frontend.spice : front end with its bench sources and loads
 * ---------------------------------------------------------------------------
 * IBIAS, VTH and the static pins come through real source impedances, and the
-* outputs carry the loads of the next stage. RSTD drives RST through 1 kOhm.
+* outputs carry the loads of the next stage. RSTD and END drive RST and EN
+* through 1 kOhm.
 
-.subckt frontend ANODE RSTD QOUT PEAK HIT VDD params: range=0 vth=0.04
+.subckt frontend_switched ANODE RSTD END QOUT PEAK HIT VDD params: range=0 vth=0.04
 ibias  VDD   ibias 5u
 rbias  ibias 0     10meg
 cbias  ibias 0     1p
@@ -13,11 +14,16 @@ rthr   vthd  vth   10k
 cthr   vth   0     1p
 vrange rngd  0     {range*vdd}
 rrange rngd  rng   1k
-ven    end   0     {vdd}
-ren    end   en    1k
+ren    END   en    1k
 rrst   RSTD  rst   1k
 xdut   ANODE ibias vth rng en rst QOUT PEAK HIT VDD 0 okelo_pulse
 cqout  QOUT  0     0.5p
 cpeak  PEAK  0     0.2p
 chit   HIT   0     20f
+.ends frontend_switched
+
+* enabled throughout
+.subckt frontend ANODE RSTD QOUT PEAK HIT VDD params: range=0 vth=0.04
+ven    end   0     {vdd}
+xfe    ANODE RSTD  end QOUT PEAK HIT VDD frontend_switched range={range} vth={vth}
 .ends frontend

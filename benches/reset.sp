@@ -68,15 +68,15 @@ meas tran p_b1     find v(peakb) at=352n
 meas tran base_b2  avg v(qoutb) from=1000n to=1095n
 meas tran q_b2     find v(qoutb) at=3252n
 meas tran p_b2     find v(peakb) at=3252n
-meas tran vsum_s0  avg v(xfs.xdut.vsum) from=60n to=95n
-meas tran vsum_s1  max v(xfs.xdut.vsum) from=252n to=352n
-meas tran vsum_s2  min v(xfs.xdut.vsum) from=252n to=352n
-meas tran vsum_b0  avg v(xfb.xdut.vsum) from=60n to=95n
-meas tran vsum_b1  max v(xfb.xdut.vsum) from=252n to=352n
-meas tran vsum_b2  min v(xfb.xdut.vsum) from=252n to=352n
-meas tran sum_b0   avg v(xfb.xdut.sum) from=60n to=95n
-meas tran sum_b1   max v(xfb.xdut.sum) from=95n to=200n
-meas tran sum_b2   min v(xfb.xdut.sum) from=95n to=200n
+meas tran vsum_s0  avg v(xfs.xfe.xdut.vsum) from=60n to=95n
+meas tran vsum_s1  max v(xfs.xfe.xdut.vsum) from=252n to=352n
+meas tran vsum_s2  min v(xfs.xfe.xdut.vsum) from=252n to=352n
+meas tran vsum_b0  avg v(xfb.xfe.xdut.vsum) from=60n to=95n
+meas tran vsum_b1  max v(xfb.xfe.xdut.vsum) from=252n to=352n
+meas tran vsum_b2  min v(xfb.xfe.xdut.vsum) from=252n to=352n
+meas tran sum_b0   avg v(xfb.xfe.xdut.sum) from=60n to=95n
+meas tran sum_b1   max v(xfb.xfe.xdut.sum) from=95n to=200n
+meas tran sum_b2   min v(xfb.xfe.xdut.sum) from=95n to=200n
 
 let swing_sensitive_v = top_s - base_s2
 let swing_bright_v = top_b - base_b2

@@ -1,16 +1,19 @@
 * ---------------------------------------------------------------------------
-* freeze_comparator.spice : QOUT above SUM detector for the holder
+* freeze_comparator.spice : QOUT above baseline detector for the holder
 * ---------------------------------------------------------------------------
 
-.subckt freeze_comparator QOUT SUM ABOVE VBP VDD VSS
+.subckt freeze_comparator QOUT VSUM ABOVE VBP VDD VSS
 
 * tail, 1 uA
 xmt  tail  VBP   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * The QOUT device is four times wider, so the trip point sits nUT ln 4 above
-* SUM (about 47 mV at 27 C, 36 mV at -40 C), above three sigma of offset.
-xm1  left  QOUT  tail VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four units
-xm2  right SUM   tail VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58   $ one unit
+* VSUM (about 47 mV at 27 C, 36 mV at -40 C), above three sigma of offset.
+* The reference is VSUM and never SUM. The tail rises by 0.4 V when the
+* comparator trips, and the charge it pushed through the gate into SUM read as
+* a quarter of a one-cell pulse.
+xm1  left  QOUT  tail VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four units
+xm2  right VSUM  tail VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ one unit, small kick into VSUM
 
 * mirror load
 xm3  left  left  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58  ps=4.58

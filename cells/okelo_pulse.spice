@@ -16,6 +16,6 @@ xcmp  F VTH HIT VBP VDD VSS hit_comparator
 * charge path
 xint  SUM SUM QOUT QOUT VSUM VBN VBP VBH RNG RNGB RSTI RSTIB FRZ FRZB VDD VSS charge_integrator
 xpk   QOUT PEAK PEAK VBN VBP RSTI RSTIB VDD VSS peak_hold
-xfz   QOUT SUM ABOVE VBP VDD VSS freeze_comparator
+xfz   QOUT VSUM ABOVE VBP VDD VSS freeze_comparator
 
 .ends okelo_pulse

@@ -7,6 +7,9 @@ The chain bench writes one wrdata file a range, with the columns time,
 anode current, QOUT, PEAK, HIT and RST. A burst passes when it gives exactly
 one HIT rising edge, its charge gain is within 15% of the specification's
 centre, and PEAK just before the reset is within 20 mV of QOUT's maximum.
+Other benches judge their own bursts by the same rules, under their own file
+prefix and burst count, and may leave their first bursts unjudged (an
+overload that is only there to be recovered from).
 """
 
 import dataclasses
@@ -76,10 +79,10 @@ def integral(time, signal, begin, end):
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
 
 
-def judge_range(time, current, qout, peak, hit, reset, nominal, vdd):
+def judge_range(time, current, qout, peak, hit, reset, nominal, vdd, expected=BURSTS_PER_RANGE):
     starts = burst_starts(time, current)
-    if len(starts) != BURSTS_PER_RANGE:
-        raise BadInput(f"found {len(starts)} bursts in the anode current, not {BURSTS_PER_RANGE}")
+    if len(starts) != expected:
+        raise BadInput(f"found {len(starts)} bursts in the anode current, not {expected}")
     resets = crossings(time, reset, vdd / 2)
     hit_edges = crossings(time, hit, vdd / 2)
     bursts = []
@@ -104,25 +107,44 @@ def judge_range(time, current, qout, peak, hit, reset, nominal, vdd):
     return bursts
 
 
-def judge_file(path, nominal, vdd):
+def judge_file(path, nominal, vdd, expected=BURSTS_PER_RANGE):
     table = read_table(path)
     columns = list(table.values())
     if len(columns) != 6:
         raise BadInput(f"{path} must hold time, anode current, QOUT, PEAK, HIT and RST")
     time, current, qout, peak, hit, reset = (np.real(column) for column in columns)
-    return judge_range(time, current, qout, peak, hit, reset, nominal, vdd)
+    return judge_range(time, current, qout, peak, hit, reset, nominal, vdd, expected)
+
+
+def options(arguments):
+    """prefix=NAME bursts=N judged=K: files NAME_RANGE.txt with N bursts each, judged from the K-th."""
+    settings = {"prefix": "chain", "bursts": str(BURSTS_PER_RANGE), "judged": "1"}
+    for argument in arguments:
+        key, _, value = argument.partition("=")
+        if key not in settings or not value:
+            raise BadInput(f"'{argument}' is not one of prefix=NAME, bursts=N, judged=K")
+        settings[key] = value
+    try:
+        bursts, judged = int(settings["bursts"]), int(settings["judged"])
+    except ValueError:
+        raise BadInput("bursts and judged must be whole numbers") from None
+    if not 1 <= judged <= bursts:
+        raise BadInput(f"judged={judged} is outside 1 to {bursts}")
+    return settings["prefix"], bursts, judged
 
 
 def main(arguments):
+    prefix, expected, judged = options(arguments)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     passed = 0
     for name, nominal in NOMINAL_GAIN.items():
-        for burst in judge_file(run_folder() / f"chain_{name}.txt", nominal, vdd):
+        bursts = judge_file(run_folder() / f"{prefix}_{name}.txt", nominal, vdd, expected)
+        for number, burst in enumerate(bursts, start=1):
+            verdict = ("pass" if burst.passed else "FAIL") if number >= judged else "not judged"
             print(f"{name} burst at {burst.start * 1e9:.0f} ns: charge {burst.charge * 1e15:.1f} fC, "
                   f"swing {burst.swing * 1e3:.1f} mV, gain error {burst.gain_error * 100:+.1f} %, "
-                  f"held error {burst.held_error * 1e3:+.1f} mV, {burst.hits} hit edges, "
-                  f"{'pass' if burst.passed else 'FAIL'}")
-            passed += burst.passed
+                  f"held error {burst.held_error * 1e3:+.1f} mV, {burst.hits} hit edges, {verdict}")
+            passed += burst.passed and number >= judged
     report({"bursts_passed": passed})
 
 

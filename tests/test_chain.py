@@ -94,3 +94,35 @@ def test_slow_tail_about_the_arrival_level_is_one_burst():
     starts = chain.burst_starts(time, current)
     assert len(starts) == 3
     assert starts == pytest.approx(BURSTS, abs=1e-9)
+
+
+def write_range(folder, name, waves):
+    header = "time i(vam) v(qout) v(peak) v(hit) v(rst)\n"
+    rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in np.column_stack(waves))
+    (folder / f"{name}.txt").write_text(header + rows + "\n")
+
+
+def test_unjudged_overload_is_left_out_of_the_count(tmp_path, monkeypatch, capsys):
+    for name, nominal in chain.NOMINAL_GAIN.items():
+        good = synthetic(gain=nominal)
+        overload = list(synthetic(gain=0.3 * nominal))
+        later = overload[0] > 1000e-9
+        overload[2][later] = good[2][later]
+        overload[3][later] = good[3][later]
+        write_range(tmp_path, f"overload_{name}", overload)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    chain.main(["prefix=overload", "judged=2"])
+    output = capsys.readouterr().out
+    assert "bursts_passed = 4" in output
+    assert output.count("not judged") == 2
+    chain.main(["prefix=overload", "judged=1"])
+    assert "bursts_passed = 4" in capsys.readouterr().out
+    with pytest.raises(BadInput):
+        chain.main(["prefix=overload", "bursts=2"])
+
+
+def test_garbled_options_fail():
+    for arguments in (["judged=0"], ["judged=4"], ["bursts=three"], ["prefix"], ["colour=red"]):
+        with pytest.raises(BadInput):
+            chain.options(arguments)
