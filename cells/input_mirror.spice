@@ -126,10 +126,4 @@ xmdc    CGS    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=
 xmdf    VCF    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmdh    VCG    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* wire loads
-cw1     ANODE  VSS    30f
-cw2     GATE   VSS    30f
-cw3     SLOW   VSS    20f
-cw4     FAST   VSS    20f
-
 .ends input_mirror
