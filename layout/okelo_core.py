@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# okelo_core.py : drawn analog core on SKY130 (charge_integrator)
+# okelo_core.py : drawn analog core blocks on SKY130
 # ---------------------------------------------------------------------------
 """Draw the analog core blocks with klayout.db and write one GDS per block.
 
@@ -9,7 +9,7 @@ Devices stand in rows. Each row has a channel of met2 tracks below it, which
 its sources and drains reach on met1, and one above it, which its gates
 reach. Nets that leave a channel run on vertical met3 spines at the left,
 where every port is labelled; the capacitors lie left of the spines and
-reach them on met4. All sizes are in um.
+reach them on met3 or met4. All sizes are in um.
 """
 
 import sys
@@ -35,11 +35,13 @@ VIA = {
 }
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 
-TRACK = 0.6     # pitch of met2 tracks in a channel
-SPINE = 1.0     # pitch of met3 spines
-GAP = 1.0       # from a row's diffusion to its first track, both sides
-SPINE_X = 41.0  # first spine
-ROW_X = 84.0    # left side of every guard ring
+TRACK = 0.6         # pitch of met2 tracks in a channel
+SPINE = 1.0         # pitch of met3 spines
+GAP = 1.0           # from a row's diffusion to its first track, both sides
+DEVICE_GAP = 1.2    # between devices placed one after another
+RING_GAP = 2.0      # between stacked rings
+SPINE_X = 41.0      # first spine of the integrator
+ROW_X = 84.0        # left side of every guard ring of the integrator
 
 
 def snap(value):
@@ -56,6 +58,7 @@ class Block:
         self.pins = {}       # (channel, net) -> [x of every stub]
         self.spines = {}     # net -> spine x
         self.risers = {}     # net -> [y of every via on its spine]
+        self.rows = {}       # row name -> y of its diffusion
 
     # -- primitives ---------------------------------------------------------
 
@@ -94,6 +97,7 @@ class Block:
 
     def stub(self, channel, net, x, y):
         """met1 from (x, y) to the net's track in the channel, with a via onto it."""
+        assert net in self.channels[channel], f"{net} has no track in {channel}"
         track = self.channels[channel][net]
         self.box("met1", x - 0.13, y, x + 0.13, track + (0.16 if track > y else -0.16))
         self.square("via1", x, track, 0.15)
@@ -352,37 +356,58 @@ FRAME = 5.41                # frame width: 2 t (4 h + 2 t - 2) = 25.1^2 with h t
 MIM_X, MIM_Y = 19.0, 55.0   # centre of xcf
 
 
+def draw_rows(top, rows, devices, left, floor=None):
+    """Channels, devices and guard rings of each row, checked to keep apart.
+
+    A row's y of None stacks it on the ring below, and a right side of None
+    ends its ring just past its last device. A device's x of None puts it just
+    right of the one before. floor is a ring already drawn below the rows.
+    Returns the rings of the rows.
+    """
+    rings, wells = ([floor], [False]) if floor else ([], [])
+    placed = []
+    for name, y, kind, below, above, right in rows:
+        members = [d for d in devices if d[1] == name]
+        tallest = max(w for _, _, _, _, w, _, _, _, _ in members)
+        x, edges = left + 1.6, []
+        for _, _, at, polarity, w, l, gates, cols, lvt in members:
+            x = snap(at if at is not None else x)
+            edges.append((x, x + len(gates) * l + (len(gates) + 1) * 0.29))
+            placed.append((x, name, polarity, w, l, gates, cols, lvt))
+            x = edges[-1][1] + DEVICE_GAP
+        if y is None:
+            y = snap(rings[-1][3] + RING_GAP + 0.95 + (len(below) - 1) * TRACK + GAP)
+        right = right if right is not None else snap(max(b for _, b in edges) + 1.6)
+        top.channel(name + ".below", y - GAP, below, -TRACK)
+        top.channel(name + ".above", y + tallest + GAP, above, TRACK)
+        rings.append((left, y - GAP - (len(below) - 1) * TRACK - 0.95, right, y + tallest + GAP + (len(above) - 1) * TRACK + 0.95))
+        wells.append(kind == "p")
+        spans = [left + 0.5] + [edge for span in sorted(edges) for edge in span] + [right - 0.5]
+        assert all(b - a >= 1.0 - 1e-6 for a, b in zip(spans[::2], spans[1::2])), f"devices of row {name} overlap"
+        top.rows[name] = y
+    assert all(b[1] - a[3] >= (2.0 if both else 1.2) - 1e-6 for a, b, both in zip(rings, rings[1:], map(all, zip(wells, wells[1:])))), \
+        "rows overlap"
+
+    for x, row, kind, w, l, gates, cols, lvt in placed:
+        top.mos(x, top.rows[row], kind, w, l, gates, cols, row, lvt)
+    if floor:
+        rings = rings[1:]
+    for (name, _, kind, _, _, _), ring in zip(rows, rings):
+        top.ring(*ring, "p" if kind == "n" else "n", "VSS" if kind == "n" else "VDD", name + ".below")
+    return rings
+
+
 def draw_integrator(layout):
     top = Block(layout, "charge_integrator")
     top.spines = {net: SPINE_X + i * SPINE for i, net in enumerate(INTEGRATOR_SPINES)}
 
-    # channels, each row's from its tallest device
+    # resistors under the rows, in a ring of their own
     top.channel("res", RES_Y - 3.0, RES_CHANNEL, -TRACK)
-    rings = [(ROW_X, 0.0, RES_X + len(RES_ARRAY) * RES_PITCH + 1.5, 71.0)]
-    for name, y, kind, below, above, right in INTEGRATOR_ROWS:
-        devices = [d for d in INTEGRATOR_DEVICES if d[1] == name]
-        tallest = max(w for _, _, _, _, w, _, _, _, _ in devices)
-        top.channel(name + ".below", y - GAP, below, -TRACK)
-        top.channel(name + ".above", y + tallest + GAP, above, TRACK)
-        rings.append((ROW_X, y - GAP - (len(below) - 1) * TRACK - 0.95, right, y + tallest + GAP + (len(above) - 1) * TRACK + 0.95))
-        edges = sorted((x, x + len(gates) * l + (len(gates) + 1) * 0.29) for _, _, x, _, _, l, gates, _, _ in devices)
-        spans = [ROW_X + 0.5] + [edge for span in edges for edge in span] + [right - 0.5]
-        assert all(b - a >= 1.0 for a, b in zip(spans[::2], spans[1::2])), f"devices of row {name} overlap"
-    wells = [False] + [kind == "p" for _, _, kind, _, _, _ in INTEGRATOR_ROWS]
-    assert all(b[1] - a[3] >= (2.0 if both else 1.2) for a, b, both in zip(rings, rings[1:], map(all, zip(wells, wells[1:])))), \
-        "rows overlap"
-
-    # devices
-    for names, row, x, kind, w, l, gates, cols, lvt in INTEGRATOR_DEVICES:
-        y = next(r[1] for r in INTEGRATOR_ROWS if r[0] == row)
-        top.mos(x, y, kind, w, l, gates, cols, row, lvt)
+    resistor_ring = (ROW_X, 0.0, RES_X + len(RES_ARRAY) * RES_PITCH + 1.5, 71.0)
+    draw_rows(top, INTEGRATOR_ROWS, INTEGRATOR_DEVICES, ROW_X, resistor_ring)
     top.resistors(RES_Z_X, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 1.5), "res")
     top.resistors(RES_X, RES_Y, RES_PITCH, "xhigh", 0.35, RES_ARRAY, "res")
-
-    # guard rings: around the resistors, and around each row with its two channels
-    top.ring(*rings[0], "p", "VSS", "res")
-    for (name, _, kind, _, _, _), ring in zip(INTEGRATOR_ROWS, rings[1:]):
-        top.ring(*ring, "p" if kind == "n" else "n", "VSS" if kind == "n" else "VDD", name + ".below")
+    top.ring(*resistor_ring, "p", "VSS", "res")
 
     draw_capacitors(top)
     top.tracks()
@@ -437,14 +462,137 @@ def draw_capacitors(top):
         top.riser(top_net, y + size - 2.0, "met4")
 
 
+# ---------------------------------------------------------------------------
+# input_mirror
+# ---------------------------------------------------------------------------
+
+MIRROR_PORTS = ["ANODE", "SENSE", "SLOW", "FAST", "VAN", "VBN", "VBP", "VBH",
+                "RNG", "RNGB", "ENI", "ENB", "VDD", "VSS"]
+UNUSED_PORTS = ["VBN", "RNGB", "ENI"]
+
+# met3 spines, left to right: GATE meets the capacitor's met3 plate, SLOW runs
+# between the two supplies
+MIRROR_SPINES = [
+    "GATE", "SENSE", "ANODE", "VSS", "SLOW", "VDD", "FAST", "VAN", "VBN", "VBP", "VBH",
+    "RNG", "RNGB", "ENI", "ENB",
+    "REPL", "DS", "DFA", "DFB", "CGS", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF"]
+
+MIRROR_SPINE_X = 62.0
+MIRROR_ROW_X = MIRROR_SPINE_X + len(MIRROR_SPINES) * SPINE + 2.0
+
+# NMOS units, left to right, in one diffusion: a the input xmi, b the bright
+# fast copy xmfb, f the sensitive fast copy xmfa1, s the slow copy xms1, r the
+# replica xmrr, d a dummy. Each unit is drawn as two 4 um fingers about its own
+# drain, so that any unit can stand beside any other on a shared source. The
+# order mirrors about the middle, with s and f on either side of it and r
+# against the odd b.
+N_UNITS = "d" + "ab" * 7 + "a" + "rs" + "f" + "ba" * 8 + "d"
+N_DRAIN = {"a": "ANODE", "b": "DFB", "f": "DFA", "s": "DS", "r": "REPL", "d": "VSS"}
+N_GATE = {"r": "REPL", "d": "VSS"}
+
+# PMOS units, left to right, each a diffusion of two fingers about its drain:
+# q the standing current xmq, f the fast return xmrf, d a dummy, and in the
+# middle the slow return xmrs as one longer finger
+P_UNITS = "d" + "fq" * 4 + "s" + "qf" * 3 + "q" + "d"
+P_PAIR = {"q": ["VDD", "ANODE", "VDD"], "f": ["SWF", "FAST", "SWF"], "d": ["VDD"] * 3}
+
+# rows, bottom to top, as for the integrator; None stacks a row on the one
+# below and ends its ring past its last device
+MIRROR_ROWS = [
+    ("nunits", 5.0, "n", ["VSS", "ANODE", "DFB", "DS", "DFA", "REPL"], ["GATE", "REPL", "VSS"], None),
+    ("nmos", None, "n", ["VSS", "DS", "SLOW", "CGS", "DFA", "FAST", "DFB", "VRF", "VCF", "VRG", "VCG", "MIR", "GATE",
+                         "ANODE", "VAN", "REPL"],
+     ["CGS", "DS", "VCF", "VCG", "VRF", "VRG", "RNG", "ENB", "MIR"], None),
+    ("pmos", None, "p", ["VDD", "TAIL", "MIR", "GATE", "CGS", "REPL", "VCF", "SW2", "VCG", "SWF"],
+     ["VBP", "SENSE", "VAN", "MIR", "VBH", "RNG"], None),
+    ("punits", None, "p", ["VDD", "ANODE", "FAST", "SWF", "SLOW"], ["VBP", "VDD"], None),
+]
+
+# devices as for the integrator; an x of None places a device right of the one before
+MIRROR_DEVICES = [
+    # mirror units
+    ("xmi xms1 xmfa1 xmfb xmrr", "nunits", None, "n", 4, 1,
+     [N_GATE.get(unit, "GATE") for unit in N_UNITS for _ in range(2)],
+     [net for unit in N_UNITS for net in ("VSS", N_DRAIN[unit])] + ["VSS"], False),
+    # slow cascode and its regulation
+    ("xmsc", "nmos", None, "n", 5, 0.5, ["CGS"] * 4, ["DS", "SLOW"] * 2 + ["DS"], True),
+    ("xmsb", "nmos", None, "n", 8, 1, ["DS"] * 5, ["VSS", "CGS"] * 3, True),
+    # fast cascodes and their bias diodes
+    ("xmfca", "nmos", None, "n", 4, 0.5, ["VCF"], ["DFA", "FAST"], True),
+    ("xmfcb", "nmos", None, "n", 7.5, 0.5, ["VCG"] * 8, ["DFB", "FAST"] * 4 + ["DFB"], True),
+    ("xmbc1", "nmos", None, "n", 8, 0.5, ["VCF"] * 8, ["VRF", "VCF"] * 4 + ["VRF"], True),
+    ("xmbd1", "nmos", None, "n", 8, 1, ["VRF"] * 8, ["VSS", "VRF"] * 4 + ["VSS"], True),
+    ("xmbc2", "nmos", None, "n", 8, 0.5, ["VCG"] * 8, ["VRG", "VCG"] * 4 + ["VRG"], True),
+    ("xmbd2", "nmos", None, "n", 8, 1, ["VRG"] * 8, ["VSS", "VRG"] * 4 + ["VSS"], True),
+    ("xmbr2", "nmos", None, "n", 1, 0.15, ["RNG"], ["VCG", "VSS"], False),
+    # servo load
+    ("xmam xman", "nmos", None, "n", 2, 1, ["MIR", "MIR"], ["MIR", "VSS", "GATE"], False),
+    # power-down clamps
+    ("xmda", "nmos", None, "n", 4, 0.15, ["ENB"], ["ANODE", "VAN"], False),
+    ("xmdg", "nmos", None, "n", 1, 0.15, ["ENB"], ["GATE", "REPL"], False),
+    ("xmdc", "nmos", None, "n", 1, 0.15, ["ENB"], ["CGS", "VSS"], False),
+    ("xmdf", "nmos", None, "n", 1, 0.15, ["ENB"], ["VSS", "VCF"], False),
+    ("xmdh", "nmos", None, "n", 1, 0.15, ["ENB"], ["VCG", "VSS"], False),
+    # servo amplifier: tail, then the input pair ABBA between shorted dummies
+    ("xmat", "pmos", None, "p", 1.5, 2, ["VBP"], ["TAIL", "VDD"], True),
+    ("xmaa xmab", "pmos", None, "p", 2, 1, ["MIR", "SENSE", "VAN", "VAN", "SENSE", "MIR"],
+     ["MIR", "MIR", "TAIL", "GATE", "TAIL", "MIR", "MIR"], True),
+    # slow cascode regulation and replica currents
+    ("xmsp", "pmos", None, "p", 1.25, 2, ["VBP"], ["CGS", "VDD"], True),
+    ("xmrp", "pmos", None, "p", 1.5, 2, ["VBH"], ["REPL", "VDD"], True),
+    # fast cascode bias
+    ("xmbp1", "pmos", None, "p", 2, 2, ["VBP"], ["VCF", "VDD"], True),
+    ("xmbs2", "pmos", None, "p", 2, 0.15, ["RNG"], ["VDD", "SW2"], False),
+    ("xmbp2", "pmos", None, "p", 2, 2, ["VBP"], ["SW2", "VCG"], True),
+] + [
+    # The range switch is four single fingers, since 0.15 um fingers side by
+    # side would bring their gate contacts too close.
+    ("xmsf", "pmos", None, "p", 2, 0.15, ["RNG"], ["VDD", "SWF"], False) for _ in range(4)
+] + [
+    ("xmrs", "punits", None, "p", 1.5, 2.5, ["VBP"], ["VDD", "SLOW"], True) if unit == "s" else
+    ("xmq xmrf", "punits", None, "p", 1.5, 2, ["VDD" if unit == "d" else "VBP"] * 2, P_PAIR[unit], True)
+    for unit in P_UNITS
+]
+
+# xcc1, left of the spines, with its met3 plate on GATE and its top plate on SENSE
+CC = 60.0
+CC_X = 0.0
+
+
+def draw_mirror(layout):
+    top = Block(layout, "input_mirror")
+    top.spines = {net: MIRROR_SPINE_X + i * SPINE for i, net in enumerate(MIRROR_SPINES)}
+    rings = draw_rows(top, MIRROR_ROWS, MIRROR_DEVICES, MIRROR_ROW_X)
+    bottom, height = rings[0][1], rings[-1][3] - rings[0][1]
+
+    # xcc1 beside the rows' middle
+    y = snap(bottom + (height - CC) / 2)
+    top.box("met3", CC_X - 0.3, y - 0.3, CC_X + CC + 0.3, y + CC + 0.3)
+    top.mim(CC_X, y, CC, CC)
+    top.box("met3", CC_X + CC, y + CC / 2 - 1.0, top.spines["GATE"] + 0.2, y + CC / 2 + 1.0)
+    top.risers.setdefault("GATE", []).append(y + CC / 2)
+    top.wire("met4", [(CC_X + CC - 0.5, y + CC - 5.0), (top.spines["SENSE"], y + CC - 5.0)], 1.0)
+    top.riser("SENSE", y + CC - 5.0, "met4")
+
+    # ports that no device uses still get a labelled piece of spine
+    for net in UNUSED_PORTS:
+        top.risers.setdefault(net, []).append(rings[-1][3] - 1.0)
+
+    top.tracks()
+    top.draw_spines(MIRROR_PORTS, ("VDD", "VSS"))
+    return top.cell
+
+
 def main(arguments):
     folder = Path(arguments[0] if arguments else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw_integrator(layout)
-    layout.write(str(folder / "charge_integrator.gds"), db.SaveLayoutOptions())
-    print(f"{folder / 'charge_integrator.gds'}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+    for draw in (draw_integrator, draw_mirror):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        path = folder / f"{cell.name}.gds"
+        layout.write(str(path), db.SaveLayoutOptions())
+        print(f"{path}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
 
 
 if __name__ == "__main__":
