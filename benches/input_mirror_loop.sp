@@ -15,6 +15,7 @@
 * current. The anode carries the SiPM grid's 4 pF, and at the bright point
 * also the junctions of the chain's 16-fold microcells: 4 x 16 x 110 fF behind
 * four 200k/16 quench resistors, lumped here into one 7.04 pF behind 3.125 kOhm.
+* Elsewhere the junction branch keeps a negligible 1 fF.
 .subckt input_mirror_point SENSE ANODE VDD params: range=0 ianode=0 cjunction=1f
 
 * VBN, the NMOS reference at 5 uA
