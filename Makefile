@@ -9,7 +9,14 @@ CONFIG  := signoff/okelo_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: chain sipm pytest gds signoff pending test clean
+.PHONY: setup chain sipm pytest gds signoff pending test clean
+
+# Python packages of the measurements, tests and layout script
+setup:
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	  $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check klayout
 
 # whole chain at the typical corner
 chain:
@@ -39,7 +46,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest sipm signoff pending
+test: setup pytest sipm signoff pending
 
 clean:
 	rm -rf build .pytest_cache

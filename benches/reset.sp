@@ -74,6 +74,10 @@ meas tran vsum_s2  min v(xfs.xfe.xdut.vsum) from=252n to=352n
 meas tran vsum_b0  avg v(xfb.xfe.xdut.vsum) from=60n to=95n
 meas tran vsum_b1  max v(xfb.xfe.xdut.vsum) from=252n to=352n
 meas tran vsum_b2  min v(xfb.xfe.xdut.vsum) from=252n to=352n
+meas tran anode_s0 avg v(ans) from=60n to=95n
+meas tran anode_s1 find v(ans) at=252n
+meas tran anode_b0 avg v(anb) from=60n to=95n
+meas tran anode_b1 find v(anb) at=252n
 meas tran sum_b0   avg v(xfb.xfe.xdut.sum) from=60n to=95n
 meas tran sum_b1   max v(xfb.xfe.xdut.sum) from=95n to=200n
 meas tran sum_b2   min v(xfb.xfe.xdut.sum) from=95n to=200n
@@ -103,6 +107,10 @@ let above = abs(vsum_b1 - vsum_b0)
 let below = abs(vsum_b2 - vsum_b0)
 let vsum_bright_mv = 1e3*(above + below + abs(above - below))/2
 
+* ANODE's deviation at the first release
+let anode_sensitive_mv = 1e3*abs(anode_s1 - anode_s0)
+let anode_bright_mv = 1e3*abs(anode_b1 - anode_b0)
+
 * SUM's largest excursion during the bright full-scale burst
 let above = abs(sum_b1 - sum_b0)
 let below = abs(sum_b2 - sum_b0)
@@ -111,6 +119,7 @@ let sum_excursion_bright_mv = 1e3*(above + below + abs(above - below))/2
 print swing_sensitive_v swing_bright_v
 print integrator_sensitive_mv integrator_bright_mv peak_sensitive_mv peak_bright_mv
 print vsum_sensitive_mv vsum_bright_mv sum_excursion_bright_mv
+print anode_sensitive_mv anode_bright_mv
 .endc
 
 .end

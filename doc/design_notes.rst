@@ -112,8 +112,8 @@ equalled its own minimum, which the measure never finds once the tolerance
 is tightened. It now takes the time constant from the 10% and 63% points of
 the recharge (22.0 ns, 336.5 fC).
 
-13. Slow anode recovery after a full-scale pulse (open)
-=======================================================
+13. Slow anode recovery after a full-scale pulse
+================================================
 
 The error amplifier integrates while the anode sits above VAN during a
 pulse. When the pulse ends, the common gate is left high, the input device
@@ -124,4 +124,65 @@ reset 0.1 us after a full-scale pulse leaves 94 mV (sensitive) and 36 mV
 (bright) at the read. A reset 2 us after the pulse reads 2 mV and 0.3 mV. A
 faster amplifier cannot fix it without losing the idle margin of note 4, so
 the fix needs a class-AB amplifier whose quiescent gm stays small. The rows
-stay on the pending list.
+stayed on the pending list until the loop was rebuilt (note 14).
+
+14. Anode loop rebuilt around a capacitive diode
+================================================
+
+The anode's recovery is set near idle, where the old input device ran at
+2 uA and 57 uS, so no error amplifier could settle it within 150 ns without
+losing its idle margin. The standing current is now 24 uA (16 PMOS units),
+which puts the idle gm near 0.5 mS, and the ANODE-to-GATE capacitor is 7.2 pF,
+about three times the mirror's gate, so that the input device works as a
+diode at signal frequencies and the loop is first order at every current.
+The 1.5 uA amplifier only sets the rest level. Most of Iq's copies are
+returned, 0.8 of a unit at SUM and 14 units at FAST in the sensitive range.
+At tt (schematic, scratch deck with the reset bench's timing) ANODE is within
+3.2 mV (sensitive) and 5.2 mV (bright) of rest at the reset's release, and
+the integrator reads -7.7 and +8.6 mV 100 ns after it. The crossover still
+follows gm, from 15 MHz at idle to 158 MHz at 1 mA, with 87 to 93 degrees of
+margin.
+
+15. Returned standing current larger than the slow copy
+=======================================================
+
+The first return at SUM was one PMOS of w = 1.37 um against a single
+w = 24 um Iq device. The narrow device carried 1.58 uA instead of 1.40 uA,
+more than the slow copy's 1.54 uA, and the operating point settled with SUM
+at 0.96 V, QOUT at 0 V and the holder off, because the holder can only
+source. Iq is now built from the same w = 1.5 um units as the return, which
+is one unit with a longer channel (0.8 of a unit), so that SUM always sees a
+net sink of about 0.3 uA for the holder.
+
+16. Untimed freeze gave a second operating point
+================================================
+
+With the freeze set by QOUT standing above the baseline, the operating point
+settled with QOUT at VDD, SUM at 0.18 V and the holder frozen, because a
+frozen hold node has no DC path and any hold voltage is a solution. The
+freeze now lets go after about 30 us above the threshold, so at DC the holder
+is always in its loop and the rest state has one solution.
+
+17. Freeze comparator kicked SUM
+================================
+
+The freeze comparator first took SUM as its reference. When it trips, its
+tail rises by about 0.4 V and pushes charge through the reference device's
+gate into SUM, which the integrator read as a quarter of a one-cell pulse
+(0.54 mV/fC against 0.73 without the comparator, gain bench at tt). The
+reference is now VSUM, which the OTA holds SUM to, and the reference device
+is half as large. The remaining kick moves VSUM by under 4 mV for about
+30 ns and the sensitive gain by about 1%.
+
+18. Extracted feedback capacitance
+==================================
+
+The drawn integrator added about 20 fF of wiring to the 85 fF unit (SUM's
+exit over the dummies and the frame, Magic's edge capacitance of the plate)
+and about 100 fF to the bank (the frame's strips, 66 fF from the plate to
+QOUT), so the gain on the extracted core read 0.589 mV/fC and 41.9 uV/fC at
+tt against 0.726 and 45.4 on the schematic. The drawn unit is now 62 fF
+(5.4 um square) and the bank 562 um2, so that the totals are near 82 fF and
+1.33 pF, the centres of the gain window. Because the wiring does not follow
+the MIM's corners, the capacitor spread over corners also shrinks.
+

@@ -350,9 +350,10 @@ RES_ARRAY = BIAS_R + XR12 + SHUNT + XR11
 # capacitors: xcf in the centre of a 3 x 3 array whose other eight are dummies
 # (both plates on QOUT), inside a frame of four plates that make xcb; xcx and
 # xcc below it.
-CF = 6.37                   # xcf, and each dummy
+CF = 6.37                   # each dummy, and the array's pitch
+CF_UNIT = 5.4               # xcf, smaller than 85 fF by the wiring that adds to it
 CF_GAP = 1.4                # between the array's units, and from the array to the frame
-FRAME = 5.41                # frame width: 2 t (4 h + 2 t - 2) = 25.1^2 with h the hole's half side
+FRAME = 4.91                # frame width: 2 t (4 h + 2 t - 2) = 23.71^2 with h the hole's half side
 MIM_X, MIM_Y = 19.0, 55.0   # centre of xcf
 
 
@@ -429,8 +430,9 @@ def draw_capacitors(top):
     # xcf and its dummies; each dummy's top plate drops to the plate beside it
     for i in (-1, 0, 1):
         for j in (-1, 0, 1):
-            x, y = cx + i * pitch - CF / 2, cy + j * pitch - CF / 2
-            top.mim(x, y, CF, CF)
+            size = CF_UNIT if (i, j) == (0, 0) else CF
+            x, y = cx + i * pitch - size / 2, cy + j * pitch - size / 2
+            top.mim(x, y, size, size)
             if (i, j) != (0, 0):
                 dx, dy = (i, 0) if j == 0 else (0, j)      # outwards, away from xcf
                 tx, ty = cx + i * pitch + dx * (CF + CF_GAP) / 2, cy + j * pitch + dy * (CF + CF_GAP) / 2

@@ -1,0 +1,51 @@
+* ---------------------------------------------------------------------------
+* wake.sp : EN dropped and raised, then a two-cell burst
+* ---------------------------------------------------------------------------
+
+.include sipm.spice
+.include frontend.spice
+.include ../cells/okelo_pulse.spice
+
+vsup  vdd   0    {vdd}
+vcath k     0    23.4
+
+* EN low from 0.2 to 1.2 us, burst 2 us after EN rises, reset 0.5 us later
+ven   end   0    pwl(0 {vdd} 200n {vdd} 201n 0 1200n 0 1201n {vdd})
+vrst  rstd  0    pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0 3700n 0 3701n {vdd} 3751n {vdd} 3752n 0)
+
+* sensitive range
+xss   k     as   sipm t1=3200n t2=3206n
+vams  as    ans  0
+xfs   ans   rstd end qouts peaks hits vdd frontend_switched range=0
+
+* bright range, 16 cells to each modelled one
+xsb   k     ab   sipm t1=3200n t2=3206n mult=16
+vamb  ab    anb  0
+xfb   anb   rstd end qoutb peakb hitb vdd frontend_switched range=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 3900n
+
+* QOUT's rest before the burst against its rest before EN fell
+meas tran settled_s avg v(qouts) from=120n  to=195n
+meas tran woken_s   avg v(qouts) from=3100n to=3190n
+meas tran settled_b avg v(qoutb) from=120n  to=195n
+meas tran woken_b   avg v(qoutb) from=3100n to=3190n
+meas tran anode_s0  avg v(ans)   from=120n  to=195n
+meas tran anode_s1  avg v(ans)   from=3100n to=3190n
+meas tran anode_b0  avg v(anb)   from=120n  to=195n
+meas tran anode_b1  avg v(anb)   from=3100n to=3190n
+let rest_sensitive_mv = 1e3*abs(woken_s - settled_s)
+let rest_bright_mv = 1e3*abs(woken_b - settled_b)
+let anode_sensitive_mv = 1e3*abs(anode_s1 - anode_s0)
+let anode_bright_mv = 1e3*abs(anode_b1 - anode_b0)
+print rest_sensitive_mv rest_bright_mv anode_sensitive_mv anode_bright_mv
+
+wrdata wake_sensitive.txt i(vams) v(qouts) v(peaks) v(hits) v(rstd)
+wrdata wake_bright.txt    i(vamb) v(qoutb) v(peakb) v(hitb) v(rstd)
+.endc
+
+.end
