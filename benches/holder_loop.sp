@@ -34,9 +34,11 @@ xdut   sum sum qout qsense vsum vbn vbp vbh rng rngb rsti rstib frz frzb vdd 0 c
 vinj   qsense  qout    dc 0 ac 1
 iinj   0       qout    dc 0 ac 0
 
-* stand-in for the input mirror's slow copy
-isink  sum     0       dc 125n
-csink  sum     0       120f
+* input mirror at rest, so that SUM sees the slow copy less its return as
+* the chain does
+xin    anode   anode   sum     fast    van     vbn     vbp     vbh     rng     rngb    eni     enb     vdd     0 input_mirror
+canode anode   0       4p
+xfload fast    fast    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * QOUT load: bench capacitor and the peak_hold input
 cload  qout    0       0.5p
@@ -47,6 +49,12 @@ cpeak  qout    0       20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* rest offset that the holder leaves between QOUT and SUM
+op
+let offset_mv = 1e3*(v(qout) - v(sum))
+print offset_mv
+
 ac dec 40 1m 10g
 alter vinj ac = 0
 alter iinj ac = 1
