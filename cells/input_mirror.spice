@@ -69,7 +69,7 @@ xmbr2   VCG    RNG    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=
 * at every current. The amplifier only sets the rest level against VAN. It is
 * kept slow, because whatever it integrates during a pulse comes back as an
 * anode tail after the pulse.
-xmat    TAIL   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 1.5 uA
+xmat    TAIL   VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 1.5 uA
 xmaa    MIR    SENSE  TAIL   VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ weak inversion
 xmab    GATE   VAN    TAIL   VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches xmaa
 xmam    MIR    MIR    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ load
@@ -82,22 +82,22 @@ xcc1    SENSE  GATE   sky130_fd_pr__cap_mim_m3_1 w=60 l=60                      
 * and the shaper see about 0.3 uA and 3 uA of it. The SUM return is a longer
 * unit, because the holder can only source and must see a net sink at SUM
 * whatever the mismatch of the 1/16 copy.
-xmq1    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq2    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq3    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq4    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq5    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq6    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq7    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq8    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq9    ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq10   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq11   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq12   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq13   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq14   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq15   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmq16   ANODE  VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq1    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq2    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq3    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq4    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq5    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq6    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq7    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq8    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq9    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq10   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq11   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq12   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq13   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq14   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq15   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
+xmq16   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmrs    SLOW   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2.5  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 0.8 of a unit into SUM
 xmrf1   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmrf2   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
@@ -116,12 +116,9 @@ xmrf14  FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=
 xmsf    SWF    RNG    VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ sensitive range only
 
 * power down
-* While disabled, ANODE is held at VAN and GATE at a replica of its idle
-* level, so that xcc1 keeps its charge and the loop wakes up settled.
-xmrr    REPL   REPL   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit at Iq/16
-xmrp    REPL   VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 1.5 uA, always on
-xmda    ANODE  ENB    VAN    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ anode clamp
-xmdg    GATE   ENB    REPL   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ gate clamp
+* The anode loop (Iq and the servo, on VBH) stays on while disabled, so that
+* ANODE stays at VAN and xcc1 keeps its charge. Only the copies' cascodes and
+* the returns are turned off.
 xmdc    CGS    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmdf    VCF    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmdh    VCG    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
