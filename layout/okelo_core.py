@@ -477,43 +477,43 @@ UNUSED_PORTS = ["VBN", "RNGB", "ENI"]
 MIRROR_SPINES = [
     "GATE", "SENSE", "ANODE", "VSS", "SLOW", "VDD", "FAST", "VAN", "VBN", "VBP", "VBH",
     "RNG", "RNGB", "ENI", "ENB",
-    "REPL", "DS", "DFA", "DFB", "CGS", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF"]
+    "DS", "DFA", "DFB", "CGS", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF"]
 
 MIRROR_SPINE_X = 62.0
 MIRROR_ROW_X = MIRROR_SPINE_X + len(MIRROR_SPINES) * SPINE + 2.0
 
 # NMOS units, left to right, in one diffusion: a the input xmi, b the bright
-# fast copy xmfb, f the sensitive fast copy xmfa1, s the slow copy xms1, r the
-# replica xmrr, d a dummy. Each unit is drawn as two 4 um fingers about its own
-# drain, so that any unit can stand beside any other on a shared source. The
-# order mirrors about the middle, with s and f on either side of it and r
-# against the odd b.
-N_UNITS = "d" + "ab" * 7 + "a" + "rs" + "f" + "ba" * 8 + "d"
-N_DRAIN = {"a": "ANODE", "b": "DFB", "f": "DFA", "s": "DS", "r": "REPL", "d": "VSS"}
-N_GATE = {"r": "REPL", "d": "VSS"}
+# fast copy xmfb, f the sensitive fast copy xmfa1, s the slow copy xms1, d a
+# dummy. Each unit is drawn as two 4 um fingers about its own drain, so that
+# any unit can stand beside any other on a shared source. The order mirrors
+# about the middle, with s and f on either side of it and a dummy against the
+# odd b.
+N_UNITS = "d" + "ab" * 7 + "a" + "ds" + "f" + "ba" * 8 + "d"
+N_DRAIN = {"a": "ANODE", "b": "DFB", "f": "DFA", "s": "DS", "d": "VSS"}
+N_GATE = {"d": "VSS"}
 
 # PMOS units, left to right, each a diffusion of two fingers about its drain:
 # q the standing current xmq, f the fast return xmrf, d a dummy, and in the
 # middle the slow return xmrs as one longer finger
 P_UNITS = "d" + "fq" * 4 + "s" + "qf" * 3 + "q" + "d"
 P_PAIR = {"q": ["VDD", "ANODE", "VDD"], "f": ["SWF", "FAST", "SWF"], "d": ["VDD"] * 3}
+P_GATE = {"q": "VBH", "f": "VBP", "d": "VDD"}
 
 # rows, bottom to top, as for the integrator; None stacks a row on the one
 # below and ends its ring past its last device
 MIRROR_ROWS = [
-    ("nunits", 5.0, "n", ["VSS", "ANODE", "DFB", "DS", "DFA", "REPL"], ["GATE", "REPL", "VSS"], None),
-    ("nmos", None, "n", ["VSS", "DS", "SLOW", "CGS", "DFA", "FAST", "DFB", "VRF", "VCF", "VRG", "VCG", "MIR", "GATE",
-                         "ANODE", "VAN", "REPL"],
+    ("nunits", 5.0, "n", ["VSS", "ANODE", "DFB", "DS", "DFA"], ["GATE", "VSS"], None),
+    ("nmos", None, "n", ["VSS", "DS", "SLOW", "CGS", "DFA", "FAST", "DFB", "VRF", "VCF", "VRG", "VCG", "MIR", "GATE"],
      ["CGS", "DS", "VCF", "VCG", "VRF", "VRG", "RNG", "ENB", "MIR"], None),
-    ("pmos", None, "p", ["VDD", "TAIL", "MIR", "GATE", "CGS", "REPL", "VCF", "SW2", "VCG", "SWF"],
+    ("pmos", None, "p", ["VDD", "TAIL", "MIR", "GATE", "CGS", "VCF", "SW2", "VCG", "SWF"],
      ["VBP", "SENSE", "VAN", "MIR", "VBH", "RNG"], None),
-    ("punits", None, "p", ["VDD", "ANODE", "FAST", "SWF", "SLOW"], ["VBP", "VDD"], None),
+    ("punits", None, "p", ["VDD", "ANODE", "FAST", "SWF", "SLOW"], ["VBP", "VBH", "VDD"], None),
 ]
 
 # devices as for the integrator; an x of None places a device right of the one before
 MIRROR_DEVICES = [
     # mirror units
-    ("xmi xms1 xmfa1 xmfb xmrr", "nunits", None, "n", 4, 1,
+    ("xmi xms1 xmfa1 xmfb", "nunits", None, "n", 4, 1,
      [N_GATE.get(unit, "GATE") for unit in N_UNITS for _ in range(2)],
      [net for unit in N_UNITS for net in ("VSS", N_DRAIN[unit])] + ["VSS"], False),
     # slow cascode and its regulation
@@ -530,18 +530,15 @@ MIRROR_DEVICES = [
     # servo load
     ("xmam xman", "nmos", None, "n", 2, 1, ["MIR", "MIR"], ["MIR", "VSS", "GATE"], False),
     # power-down clamps
-    ("xmda", "nmos", None, "n", 4, 0.15, ["ENB"], ["ANODE", "VAN"], False),
-    ("xmdg", "nmos", None, "n", 1, 0.15, ["ENB"], ["GATE", "REPL"], False),
     ("xmdc", "nmos", None, "n", 1, 0.15, ["ENB"], ["CGS", "VSS"], False),
     ("xmdf", "nmos", None, "n", 1, 0.15, ["ENB"], ["VSS", "VCF"], False),
     ("xmdh", "nmos", None, "n", 1, 0.15, ["ENB"], ["VCG", "VSS"], False),
     # servo amplifier: tail, then the input pair ABBA between shorted dummies
-    ("xmat", "pmos", None, "p", 1.5, 2, ["VBP"], ["TAIL", "VDD"], True),
+    ("xmat", "pmos", None, "p", 1.5, 2, ["VBH"], ["TAIL", "VDD"], True),
     ("xmaa xmab", "pmos", None, "p", 2, 1, ["MIR", "SENSE", "VAN", "VAN", "SENSE", "MIR"],
      ["MIR", "MIR", "TAIL", "GATE", "TAIL", "MIR", "MIR"], True),
-    # slow cascode regulation and replica currents
+    # slow cascode regulation
     ("xmsp", "pmos", None, "p", 1.25, 2, ["VBP"], ["CGS", "VDD"], True),
-    ("xmrp", "pmos", None, "p", 1.5, 2, ["VBH"], ["REPL", "VDD"], True),
     # fast cascode bias
     ("xmbp1", "pmos", None, "p", 2, 2, ["VBP"], ["VCF", "VDD"], True),
     ("xmbs2", "pmos", None, "p", 2, 0.15, ["RNG"], ["VDD", "SW2"], False),
@@ -552,7 +549,7 @@ MIRROR_DEVICES = [
     ("xmsf", "pmos", None, "p", 2, 0.15, ["RNG"], ["VDD", "SWF"], False) for _ in range(4)
 ] + [
     ("xmrs", "punits", None, "p", 1.5, 2.5, ["VBP"], ["VDD", "SLOW"], True) if unit == "s" else
-    ("xmq xmrf", "punits", None, "p", 1.5, 2, ["VDD" if unit == "d" else "VBP"] * 2, P_PAIR[unit], True)
+    ("xmq xmrf", "punits", None, "p", 1.5, 2, [P_GATE[unit]] * 2, P_PAIR[unit], True)
     for unit in P_UNITS
 ]
 
