@@ -24,12 +24,16 @@ xmbn   vbnd   vbnd   0      0      sky130_fd_pr__nfet_01v8     w=5  l=2 ad=1.45 
 rbn    vbnd   vbn    200k
 cbn    vbn    0      2p
 
-* VBP and VBH, the PMOS reference at 5 uA
+* VBP, the PMOS reference at 5 uA
 ibp    vbpd   0      dc 5u
 xmbp   vbpd   vbpd   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=5  l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 rbp    vbpd   vbp    200k
 cbp    VDD    vbp    2p
-rbh    vbpd   vbh    200k
+
+* VBH, the servo tail's and Iq's, on a diode of its own as in bias_gen
+ibh    vbhd   0      dc 5u
+xmbh   vbhd   vbhd   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=5  l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+rbh    vbhd   vbh    200k
 cbh    VDD    vbh    2p
 
 * VAN, the lvt diode at 1.25 uA
