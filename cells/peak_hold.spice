@@ -10,16 +10,16 @@ xm2   load   SENSE  tail   VSS  sky130_fd_pr__nfet_01v8_lvt w=20  l=1    ad=5.8 
 xmt   tail   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=50  l=2    ad=14.5  as=14.5  pd=100.6 ps=100.6 $ 50 uA from VBN
 
 * active load
-xm3   load   load   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ small, the load pole is in the loop
-xm4   drive  load   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ matches xm3, pulls drive up in hold
+xm3   load   load   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ wide, load sits near drive at rest
+xm4   drive  load   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ matches xm3, saturated at ff_hot
 
 * first mirror, lvt
 xm5   drive  drive  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ low Vsg, small node capacitance
 xm6   relay  drive  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ 1:1 copy
 
 * second mirror, NMOS
-xm7   relay  relay  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.25 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 50 uA, small node capacitance
-xm9   charge relay  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.25 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 1:1 copy
+xm7   relay  relay  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 50 uA, raises relay toward drive
+xm9   charge relay  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1:1 copy, long against DIBL
 
 * Charger on PEAK. Regular Vt keeps its hot leakage near 10 pA per um, where
 * an lvt device would leak tens of nA and droop the hold in well under 1 us.
@@ -31,14 +31,18 @@ xm11c PEAK   charge VDD    VDD  sky130_fd_pr__pfet_01v8     w=4   l=0.25 ad=1.16
 * Threshold currents. The bleed at relay and the pull-up at charge switch both
 * mirrors off actively, so that no stored gate charge reaches PEAK when the
 * input turns over, and the pull-up holds the charger gate at VDD in hold.
-* The sink at drive gives most of that threshold back to leave a small dead
-* zone. Its copy through xm5 and xm6 grows with DIBL at ff and 125 C.
-xmc   drive  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=3   l=2    ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 3 uA, under the 8 uA threshold
+* The sink at drive gives part of that threshold back to leave a small dead
+* zone. Each mirror copies at a drain voltage well above its diode's, so any
+* DIBL in xm4, xm6 or xm9 turns the charger on early. xm3 and xm4 are wide,
+* so that xm4 stays saturated where drive rests 0.2 V below VDD (ff_hot), and
+* xm7 and xm9 are long, so that relay sits higher and xm9 copies nearly 1:1.
+xmc   drive  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2 uA, dead zone under 11 mV
 xm8   relay  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 4 uA bleed
 xm12  charge VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 4 uA pull-up
 
-* hold capacitor, 2 pF
-xch   PEAK   VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* Hold capacitor, 1.4 pF. At ss_cold the charger gate
+* bottoms out before a 1.0 V pulse peaks, and a smaller one lets PEAK catch up.
+xch   PEAK   VSS    sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
 * reset
 xmr   PEAK   RSTI   QOUT   VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.25 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ clears 1 V well inside 50 ns
