@@ -10,7 +10,7 @@ vsup  vdd   0    {vdd}
 vcath k     0    23.4
 
 * bursts at 0.1, 1.1 and 2.1 us: one cell, two cells 6 ns apart, four cells 4 ns apart
-.param jitter=50p
+.param jitter=2n
 
 * power-on reset of the peak hold, then a reset 500 ns after each burst
 vrst  rstd  0    pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0 600n 0 601n {vdd} 651n {vdd} 652n 0
