@@ -125,3 +125,37 @@ reset 0.1 us after a full-scale pulse leaves 94 mV (sensitive) and 36 mV
 faster amplifier cannot fix it without losing the idle margin of note 4, so
 the fix needs a class-AB amplifier whose quiescent gm stays small. The rows
 stay on the pending list.
+
+14. Held peak above QOUT at ff_hot
+==================================
+
+The charger starts when the current in xm5 exceeds the threshold set by the
+bleed at relay and the pull-up at charge, less the sink at drive. Every
+mirror in that path copies at a drain voltage well above its diode's (xm4
+against xm3, xm6 against xm5, xm9 against xm7). At ff_hot drive rests only
+0.18 V below VDD, so xm4 leaves saturation and gives about 12% less than
+xm3, while DIBL raises the copies of xm6 and xm9 1.6 and 1.2 times. The
+charger then conducted until PEAK stood 30 mV above QOUT, against 1 mV at
+tt, and the held peak read 38 mV high.
+
+xm3 and xm4 are now four times wider, xm7 and xm9 twice as long at half the
+width, and the sink is 2 uA. The charger now turns on between 2 mV above and
+11 mV below QOUT over the five corners. Longer first-mirror devices (xm5,
+xm6) tracked better still, but the load on drive cost 10 to 14 degrees of
+loop margin. The wide load mirror in turn let the 1.0 V pulse at ss_cold
+(QOUT at 1.52 V, charger gate at its floor) fall 35 mV short, so the hold
+capacitor was cut from 2 pF to 1.4 pF. The droop stays under 0.25 mV in 1 us.
+
+15. Chain stopped by arrival jitter
+===================================
+
+With 2 ns rms jitter the chain bench stopped with 'timestep too small' at
+101.4 ns at tt. The arrivals were drawn with agauss in a .param inside the
+microcell, and ngspice draws such a parameter again at every use. Each
+point of a trigger pulse therefore got its own time, and the first sensitive
+cell's pulse rose from 96.3 ns to 101.4 ns and then stepped back to
+100.8 ns. ngspice only warns about a PWL that runs backwards, and the step
+failed at that point. The blamed node (the EN source of the bright front end)
+played no part. The draw is now made once for each arrival, on the
+microcell's instance line, so every pulse keeps its 10 ps edges and 300 ps
+width. The SiPM check still reads 336.5 fC and 22.0 ns.
