@@ -31,9 +31,9 @@ rq     qsrc    qout    500
 cq     qout    0       0.5p
 
 * The sink draws what a 0.5 V rise in 20 ns takes from the hold capacitor and
-* its load (2.2 pF), so the charger conducts and the OTA stays out of its
+* its load (1.7 pF), so the charger conducts and the OTA stays out of its
 * current limit.
-isink  peak    0       dc 55u
+isink  peak    0       dc 43u
 cpeak  peak    0       0.2p
 
 * ---------------------------------------------------------------------------

@@ -40,9 +40,9 @@ xmc   drive  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=2    ad=0.58
 xm8   relay  VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 4 uA bleed
 xm12  charge VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 4 uA pull-up
 
-* Hold capacitor, 1.4 pF. At ss_cold the charger gate
-* bottoms out before a 1.0 V pulse peaks, and a smaller one lets PEAK catch up.
-xch   PEAK   VSS    sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+* Hold capacitor, 1.5 pF. At ss_cold the charger gate bottoms out before a
+* 1.0 V pulse peaks, and a smaller capacitor lets PEAK catch up in time.
+xch   PEAK   VSS    sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * reset
 xmr   PEAK   RSTI   QOUT   VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.25 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ clears 1 V well inside 50 ns
