@@ -139,12 +139,15 @@ charger then conducted until PEAK stood 30 mV above QOUT, against 1 mV at
 tt, and the held peak read 38 mV high.
 
 xm3 and xm4 are now four times wider, xm7 and xm9 twice as long at half the
-width, and the sink is 2 uA. The charger now turns on between 2 mV above and
-11 mV below QOUT over the five corners. Longer first-mirror devices (xm5,
+width, and the sink is 2 uA. The charger now stops with PEAK between 11 mV
+below and 2 mV above QOUT over the five corners, and the held peak is within
+2.0 to 12.7 mV. Longer first-mirror devices (xm5,
 xm6) tracked better still, but the load on drive cost 10 to 14 degrees of
 loop margin. The wide load mirror in turn let the 1.0 V pulse at ss_cold
 (QOUT at 1.52 V, charger gate at its floor) fall 35 mV short, so the hold
-capacitor was cut from 2 pF to 1.4 pF. The droop stays under 0.25 mV in 1 us.
+capacitor was cut from 2 pF to 1.5 pF. The droop stays under 0.25 mV in 1 us.
+The peak_loop bench's sink follows the smaller capacitor (43 uA for a 0.5 V
+rise in 20 ns), and the loop margin is 48 degrees at ff_hot.
 
 15. Chain stopped by arrival jitter
 ===================================
