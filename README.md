@@ -52,23 +52,23 @@ stand in `signoff/pending` with their figures.
 
 | Row | Limit | tt (schematic) | Worst corner (schematic) | State |
 |---|---|---|---|---|
-| Whole chain, six bursts | 6 | 6 | 0 at ff_hot, 2 at ss_cold | met at tt, open at corners |
+| Whole chain, six bursts, 2 ns arrival jitter | 6 | 5 | 2 at ss_cold, 3 at ff_cold | open |
 | Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.784 | 2.8e-05 at ss_cold, 0.937 at ff_cold | open |
 | Charge gain, bright | 39.95 to 54.05 uV/fC | 44.4 | 0.064 at ss_cold, 37.5 at ss_hot | open |
 | Gain, ten mismatch samples | as above | 0.752 to 0.830 mV/fC, 42.3 to 45.8 uV/fC | | met |
 | INL, sensitive / bright | 2% of 1 V | 0.67% / 1.09% | no value at ss_cold, ss_hot, ff_hot | open |
-| Held peak error | 20 mV | 5.5 mV | 37.9 mV at ff_hot | open |
-| Held peak, ten mismatch samples | 20 mV | up to 9.2 mV | | met |
-| Droop in 1 us at 125 C | 5 mV | 0.17 mV | 0.32 mV at ss_cold | met |
+| Held peak error | 20 mV | 6.9 mV | 12.7 mV at ss_cold | met |
+| Held peak, ten mismatch samples | 20 mV | up to 10.5 mV | | met |
+| Droop in 1 us at 125 C | 5 mV | 0.18 mV | 0.23 mV at ff_cold | met |
 | Hit delay at 20 mV overdrive | 10 ns | 3.2 ns | 3.6 ns at ss_cold | met |
 | Hit offset sigma, 30 samples | 5 mV | 3.5 mV | | met |
 | Integrator margin, sensitive / bright | 55 deg | 84 / 68 deg | no value at ss_cold | open |
 | Anode loop margin, worst of 0, 60 uA, 1 mA | 45 deg | 58.8 deg | 54.7 deg at ff_hot | met |
-| Peak detector margin | 45 deg | 70.7 deg | 63.5 deg at ff_hot | met |
+| Peak detector margin | 45 deg | 59.7 deg | 48.1 deg at ff_hot | met |
 | Baseline holder margin | 45 deg | 56.2 deg | no value at ss_cold | open |
 | Integrator 100 ns after reset, sensitive / bright | 10 mV | 93.9 / 35.8 mV | 300 / 320 mV at ss_cold | open |
 | PEAK 100 ns after reset, sensitive / bright | 10 mV | 84.6 / 17.4 mV | 793 mV at ss_cold | open |
-| Power, idle | 1.1 mW | 0.365 mW | | met |
+| Power, idle | 1.1 mW | 0.354 mW | | met |
 | Noise charge, stretch | 3 fC rms | 5.4 fC | | missed, gates nothing |
 
 The reset rows are read with RST 0.1 us after a full-scale pulse. With RST
@@ -77,7 +77,7 @@ The reset rows are read with RST 0.1 us after a full-scale pulse. With RST
 because the anode loop is still returning charge, which is described in
 `doc/design_notes.rst` (note 13) with the other failures met so far.
 
-The idle power of 0.365 mW is under the 0.54 mW budget, because the anode
+The idle power of 0.354 mW is under the 0.54 mW budget, because the anode
 loop's error amplifier had to be cut to 1.5 uA for stability at idle.
 
 ![Chain at tt](doc/chain_tt.png)
