@@ -109,8 +109,8 @@ xh11 QSENSE  RSTI    hsense VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 xh12 QSENSE  RSTIB   hsense VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ passes QOUT above 1 V
 
 * input pair and tail
-xh1  hleft   hsense  htail  VDD sky130_fd_pr__pfet_01v8_lvt w=30   l=20   ad=8.7   as=8.7   pd=60.58 ps=60.58  $ large area for a 5 mV offset
-xh2  hright  hsum    htail  VDD sky130_fd_pr__pfet_01v8_lvt w=30   l=20   ad=8.7   as=8.7   pd=60.58 ps=60.58  $ matches xh1
+xh1  hleft   hsense  htail  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 64 um2, a small gate behind the 10 MOhm filters
+xh2  hright  hsum    htail  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matches xh1
 xh3  htail   VBH     hstack VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two in series, about 12 nA
 xh4  hstack  VBH     VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two in series, about 12 nA
 
@@ -163,7 +163,7 @@ xh7  hpsrc   FRZ     VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1
 xh8  hnsrc   FRZB    VSS    VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, drop under 0.1 mV
 
 * hold capacitor and current source into SUM
-xh9  VDD     hold    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=40   l=20   ad=11.6  as=11.6  pd=80.58 ps=80.58  $ 5 pF, inverted at every corner
+xh9  VDD     hold    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=80   l=20   ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 10 pF, inverted at every corner
 xh10 SUM     hold    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long for Vov near 0.5 V at 125 nA
 
 * The estimated wire loads (10 fF on SUM, 20 fF on QOUT, 5 fF on first, drive

@@ -77,11 +77,12 @@ xman    GATE   MIR    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    ad=
 xcc1    SENSE  GATE   sky130_fd_pr__cap_mim_m3_1 w=60 l=60                                                          $ 7.2 pF, three times the gate
 
 * standing current
-* Iq of 24 uA keeps the input device's idle gm near 0.5 mS, which sets the
-* anode's recovery after a pulse. Most of its copies are returned, so that SUM
-* and the shaper see about 0.3 uA and 3 uA of it. The SUM return is a longer
-* unit, because the holder can only source and must see a net sink at SUM
-* whatever the mismatch of the 1/16 copy.
+* Iq of 28 uA (the narrow units carry 1.7 uA each) keeps the input device's
+* idle gm near 0.5 mS, which sets the anode's recovery after a pulse. Most of
+* its copies are returned, so that SUM and the shaper see about 0.15 uA and
+* 4 uA of it. The SUM return is a slightly longer unit, because the holder can
+* only source and must see a net sink at SUM whatever the mismatch of the 1/16
+* copy. A larger sink raises the holder's loop gain and costs its margin.
 xmq1    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmq2    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmq3    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
@@ -98,7 +99,7 @@ xmq13   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=
 xmq14   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmq15   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmq16   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmrs    SLOW   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2.5  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 0.8 of a unit into SUM
+xmrs    SLOW   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2.3  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 0.87 of a unit into SUM
 xmrf1   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmrf2   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmrf3   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit

@@ -325,10 +325,10 @@ INTEGRATOR_DEVICES = [
     ("xh7", "pmos", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
     # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
     ("xh10", "holder", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
-    ("xh1 xh2", "holder", 108.5, "p", 15, 20, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
+    ("xh1 xh2", "holder", 108.5, "p", 4, 8, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
      ["hleft", "hleft", "htail", "hright", "htail", "hleft", "hleft"], True),
-    ("xh3 xh4", "holder", 232.0, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
-    ("xh9", "holder", 274.5, "p", 20, 20, ["hold", "hold"], ["VDD", "VDD", "VDD"], True),
+    ("xh3 xh4", "holder", 165.0, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
+    ("xh9", "holder", 210.0, "p", 20, 20, ["hold"] * 4, ["VDD"] * 5, True),
     # holder PMOS units: dummy, xp1..xp8 | xp17 | xp9..xp16, dummy
     ("xp1-8", "punits", 86.0, "p", 3, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
     ("xp17", "punits", 234.5, "p", 3, 16, ["hturn"], ["hold", "hpsrc"], False),
@@ -548,7 +548,7 @@ MIRROR_DEVICES = [
     # side would bring their gate contacts too close.
     ("xmsf", "pmos", None, "p", 2, 0.15, ["RNG"], ["VDD", "SWF"], False) for _ in range(4)
 ] + [
-    ("xmrs", "punits", None, "p", 1.5, 2.5, ["VBP"], ["VDD", "SLOW"], True) if unit == "s" else
+    ("xmrs", "punits", None, "p", 1.5, 2.3, ["VBP"], ["VDD", "SLOW"], True) if unit == "s" else
     ("xmq xmrf", "punits", None, "p", 1.5, 2, [P_GATE[unit]] * 2, P_PAIR[unit], True)
     for unit in P_UNITS
 ]
