@@ -45,7 +45,10 @@ xm12  charge VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=2    ad=1.16
 xch   PEAK   VSS    sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * reset
+* A transmission gate, because the NMOS alone stops conducting while QOUT is
+* still near 1 V at the start of a reset at ss_cold.
 xmr   PEAK   RSTI   QOUT   VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.25 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ clears 1 V well inside 50 ns
+xmrp  PEAK   RSTIB  QOUT   VDD  sky130_fd_pr__pfet_01v8     w=8   l=0.25 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ upper half of the swing
 xmq   drive  RSTIB  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ stops the charger in reset
 
 * wire loads
