@@ -32,7 +32,7 @@ xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 3000n
+tran 1n 3000n
 wrdata chain_sensitive.txt i(vams) v(qouts) v(peaks) v(hits) v(rstd)
 wrdata chain_bright.txt    i(vamb) v(qoutb) v(peakb) v(hitb) v(rstd)
 .endc

@@ -30,7 +30,7 @@ xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 set num_threads=1
 
 * small-signal gain
-tran 0.1n 400n
+tran 1n 400n
 meas tran base_s avg v(qouts) from=60n to=95n
 meas tran top_s  max v(qouts) from=95n to=400n
 meas tran base_b avg v(qoutb) from=60n to=95n

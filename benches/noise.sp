@@ -22,7 +22,7 @@ xfs   an    rstd qout peak hit vdd frontend range=0
 set num_threads=1
 
 * charge gain
-tran 0.1n 500n
+tran 1n 500n
 meas tran base   avg   v(qout) from=60n to=95n
 meas tran top    max   v(qout) from=95n to=500n
 meas tran charge integ i(vams) from=95n to=500n

@@ -38,7 +38,7 @@ xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 set num_threads=1
 
 * one cell
-tran 0.1n 800n
+tran 1n 800n
 meas tran one_base_s avg v(qouts) from=60n to=95n
 meas tran one_top_s  max v(qouts) from=95n to=800n
 meas tran one_base_b avg v(qoutb) from=60n to=95n
@@ -51,7 +51,7 @@ alterparam cells = 4
 reset
 
 * four cells at full scale
-tran 0.1n 3400n
+tran 1n 3400n
 meas tran base_s1  avg v(qouts) from=60n   to=95n
 meas tran top_s    max v(qouts) from=1095n to=3095n
 meas tran pbase_s1 avg v(peaks) from=60n   to=95n

@@ -27,7 +27,7 @@ xfb   anb   rstd end qoutb peakb hitb vdd frontend_switched range=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 3900n
+tran 1n 3900n
 
 * QOUT's rest before the burst against its rest before EN fell
 meas tran settled_s avg v(qouts) from=120n  to=195n

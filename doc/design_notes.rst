@@ -224,3 +224,39 @@ failed at that point. The blamed node (the EN source of the bright front end)
 played no part. The draw is now made once for each arrival, on the
 microcell's instance line, so every pulse keeps its 10 ps edges and 300 ps
 width. The SiPM check still reads 336.5 fC and 22.0 ns.
+
+21. Holder margin at the real SUM sink
+======================================
+
+With the standing current's return at SUM, the holder sources the difference
+between the slow copy and the return, 0.41 uA at tt on the extracted core
+(1.83 uA against 1.41 uA). The holder's loop gain follows that current
+through its output device, and its second pole was the 10 MOhm input filter
+against the 600 um2 input pair, near 5 kHz, so the holder_loop bench gave
+25 degrees once it ran with the real input mirror instead of a fixed 125 nA
+sink. The input pair is now 64 um2 (still about 1 mV of offset at three
+sigma by area), which moves that pole about ten times higher, the hold
+capacitor is 10 pF, and the return is 0.87 of a unit. The bench gives 65 to
+72 degrees at the five corners.
+
+22. Reset switch line beside SUM
+================================
+
+On the drawn integrator, SUM's track ran beside rstlate, the gate line of the
+reset dummies, with 3.7 fF between them. rstlate rises by VDD at every
+reset's release and put about 7 fC on SUM, which read as an 88 mV step at
+QOUT in the sensitive range (wake bench at tt, after the power-on reset). SUM
+now runs between VSS and the OTA's mirror node. The move also took 4 fF from
+SUM to the bank plate and about 5 fF more in all, so the drawn unit was set
+to 72 fF (5.86 um square) for the same total.
+
+23. Transient print step on the extracted core
+==============================================
+
+The long decks asked for a 0.1 ns step, which ngspice also takes as its
+largest internal step, so every run took about 15,000 points whatever the
+signal did. On the extracted core each point costs about five times what it
+did on the schematic, and a 1.5 us run took over 12 minutes. The decks now
+ask for 1 ns and keep reltol at 1e-4. The gain bench at tt read 0.77345 and
+47.3475 against 0.77353 and 47.348 with the 0.1 ns step, in a sixth of the
+time. The comparator, peak and droop decks keep their short steps.

@@ -274,9 +274,11 @@ TAPS = [f"tap{k}" for k in range(1, 10)]
 
 # rows: name, diffusion bottom y, kind, nets of the channel below (nearest
 # first), nets of the channel above (nearest first), right side of its ring.
+# SUM runs between VSS and the quiet mirror node, because 3.7 fF to rstlate
+# put 7 fC on it at every reset's release.
 # The script checks that rings and devices keep apart when sizes change.
 INTEGRATOR_ROWS = [
-    ("nmos", 87.5, "n", ["VSS", "mirror", "first", "QOUT", "pbias", "plate", "SUM", "rstlate", "QSENSE",
+    ("nmos", 87.5, "n", ["VSS", "SUM", "mirror", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
                        "hsense", "hnsrc", "hleft", "hturn"] + TAPS,
      ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "rstlate", "FRZB", "hleft", "hturn"], 220.0),
     ("nunits", 108.0, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 402.0),
@@ -351,7 +353,7 @@ RES_ARRAY = BIAS_R + XR12 + SHUNT + XR11
 # (both plates on QOUT), inside a frame of four plates that make xcb; xcx and
 # xcc below it.
 CF = 6.37                   # each dummy, and the array's pitch
-CF_UNIT = 5.4               # xcf, smaller than 85 fF by the wiring that adds to it
+CF_UNIT = 5.86              # xcf, smaller than 85 fF by the wiring that adds to it
 CF_GAP = 1.4                # between the array's units, and from the array to the frame
 FRAME = 4.91                # frame width: 2 t (4 h + 2 t - 2) = 23.71^2 with h the hole's half side
 MIM_X, MIM_Y = 19.0, 55.0   # centre of xcf

@@ -9,7 +9,8 @@ one HIT rising edge, its charge gain is within 15% of the specification's
 centre, and PEAK just before the reset is within 20 mV of QOUT's maximum.
 Other benches judge their own bursts by the same rules, under their own file
 prefix and burst count, and may leave their first bursts unjudged (an
-overload that is only there to be recovered from).
+overload that is only there to be recovered from) or the time before a
+given moment unread (an EN toggle, whose anode disturbance is no burst).
 """
 
 import dataclasses
@@ -107,38 +108,46 @@ def judge_range(time, current, qout, peak, hit, reset, nominal, vdd, expected=BU
     return bursts
 
 
-def judge_file(path, nominal, vdd, expected=BURSTS_PER_RANGE):
+def judge_file(path, nominal, vdd, expected=BURSTS_PER_RANGE, start=0.0):
     table = read_table(path)
     columns = list(table.values())
     if len(columns) != 6:
         raise BadInput(f"{path} must hold time, anode current, QOUT, PEAK, HIT and RST")
     time, current, qout, peak, hit, reset = (np.real(column) for column in columns)
-    return judge_range(time, current, qout, peak, hit, reset, nominal, vdd, expected)
+    kept = time >= start
+    if np.count_nonzero(kept) < 2:
+        raise BadInput(f"{path} holds nothing after {start * 1e9:.0f} ns")
+    waves = (wave[kept] for wave in (time, current, qout, peak, hit, reset))
+    return judge_range(*waves, nominal, vdd, expected)
 
 
 def options(arguments):
-    """prefix=NAME bursts=N judged=K: files NAME_RANGE.txt with N bursts each, judged from the K-th."""
-    settings = {"prefix": "chain", "bursts": str(BURSTS_PER_RANGE), "judged": "1"}
+    """prefix=NAME bursts=N judged=K start=NS: files NAME_RANGE.txt with N
+    bursts each after NS nanoseconds, judged from the K-th."""
+    settings = {"prefix": "chain", "bursts": str(BURSTS_PER_RANGE), "judged": "1", "start": "0"}
     for argument in arguments:
         key, _, value = argument.partition("=")
         if key not in settings or not value:
-            raise BadInput(f"'{argument}' is not one of prefix=NAME, bursts=N, judged=K")
+            raise BadInput(f"'{argument}' is not one of prefix=NAME, bursts=N, judged=K, start=NS")
         settings[key] = value
     try:
         bursts, judged = int(settings["bursts"]), int(settings["judged"])
+        start = float(settings["start"]) * 1e-9
     except ValueError:
-        raise BadInput("bursts and judged must be whole numbers") from None
+        raise BadInput("bursts and judged must be whole numbers and start a number") from None
     if not 1 <= judged <= bursts:
         raise BadInput(f"judged={judged} is outside 1 to {bursts}")
-    return settings["prefix"], bursts, judged
+    if start < 0:
+        raise BadInput("start must not be negative")
+    return settings["prefix"], bursts, judged, start
 
 
 def main(arguments):
-    prefix, expected, judged = options(arguments)
+    prefix, expected, judged, start = options(arguments)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     passed = 0
     for name, nominal in NOMINAL_GAIN.items():
-        bursts = judge_file(run_folder() / f"{prefix}_{name}.txt", nominal, vdd, expected)
+        bursts = judge_file(run_folder() / f"{prefix}_{name}.txt", nominal, vdd, expected, start)
         for number, burst in enumerate(bursts, start=1):
             verdict = ("pass" if burst.passed else "FAIL") if number >= judged else "not judged"
             print(f"{name} burst at {burst.start * 1e9:.0f} ns: charge {burst.charge * 1e15:.1f} fC, "

@@ -122,7 +122,25 @@ def test_unjudged_overload_is_left_out_of_the_count(tmp_path, monkeypatch, capsy
         chain.main(["prefix=overload", "bursts=2"])
 
 
+def test_start_leaves_an_earlier_disturbance_unread(tmp_path, monkeypatch, capsys):
+    for name, nominal in chain.NOMINAL_GAIN.items():
+        waves = list(synthetic(gain=nominal))
+        glitch = (waves[0] > 20e-9) & (waves[0] < 30e-9)
+        waves[1][glitch] = 30e-6
+        write_range(tmp_path, f"wake_{name}", waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    chain.main(["prefix=wake"])
+    assert "bursts_passed = 4" in capsys.readouterr().out
+    chain.main(["prefix=wake", "start=50"])
+    assert "bursts_passed = 6" in capsys.readouterr().out
+    chain.main(["prefix=wake", "start=1000", "bursts=2"])
+    assert "bursts_passed = 4" in capsys.readouterr().out
+    with pytest.raises(BadInput):
+        chain.main(["prefix=wake", "start=5000"])
+
+
 def test_garbled_options_fail():
-    for arguments in (["judged=0"], ["judged=4"], ["bursts=three"], ["prefix"], ["colour=red"]):
+    for arguments in (["judged=0"], ["judged=4"], ["bursts=three"], ["prefix"], ["colour=red"], ["start=-5"], ["start=soon"]):
         with pytest.raises(BadInput):
             chain.options(arguments)
