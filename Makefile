@@ -7,9 +7,10 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG  := signoff/okelo_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := signoff/crossings/okelo_pulse_crossings.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup chain sipm pytest gds signoff pending test clean
+.PHONY: setup chain sipm pytest gds signoff crossings pending test clean
 
 # Python packages of the measurements, tests and layout script
 setup:
@@ -41,6 +42,15 @@ signoff: gds
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
+
+# block benches at the corner crossings, outside CI
+# A run that ends FAIL still writes the datasheet section, and only a run
+# that left no report (exit above 1, or none at all) stops the target.
+crossings: gds
+	@echo "== signoff run $(CROSSINGS)"
+	@$(SIGNOFF) run -j $(JOBS) $(CROSSINGS); status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi
+	$(PYTHON) doc/crossings.py $(CROSSINGS) doc/crossings.rst "$(SIGNOFF) run -j $(JOBS) $(CROSSINGS)"
 
 pending:
 	@echo "== signoff/pending"
