@@ -48,9 +48,10 @@ signoff: gds
 # that left no report (exit above 1, or none at all) stops the target.
 crossings: gds
 	@echo "== signoff run $(CROSSINGS)"
-	@$(SIGNOFF) run -j $(JOBS) $(CROSSINGS); status=$$?; \
-	  if [ $$status -gt 1 ]; then exit $$status; fi
-	$(PYTHON) doc/crossings.py $(CROSSINGS) doc/crossings.rst "$(SIGNOFF) run -j $(JOBS) $(CROSSINGS)"
+	@commit=$$(git describe --always --dirty --abbrev=12); \
+	  $(SIGNOFF) run -j $(JOBS) $(CROSSINGS); status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	  $(PYTHON) doc/crossings.py $(CROSSINGS) doc/crossings.rst "$(SIGNOFF) run -j $(JOBS) $(CROSSINGS)" $$commit
 
 pending:
 	@echo "== signoff/pending"

@@ -3,14 +3,16 @@
 # ---------------------------------------------------------------------------
 """Writes doc/crossings.rst from a finished signoff run of the crossings.
 
-Usage: python3 doc/crossings.py CONFIG OUTPUT "COMMAND", from the project's
-root, after 'signoff run' of CONFIG has left build/signoff/NAME/.
+Usage: python3 doc/crossings.py CONFIG OUTPUT "COMMAND" COMMIT, from the
+project's root, after 'signoff run' of CONFIG at COMMIT has left
+build/signoff/NAME/.
 """
 
 import csv
+import hashlib
 import json
-import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -32,6 +34,11 @@ def read_run(config_path):
     if "spec" not in report.get("checks", {}):
         raise RunMissing(f"{report_path} holds no spec check (verdict {report.get('verdict')})")
 
+    # The commit is named from before the run, so a deck or cell edited since must stop here.
+    for path, digest in report.get("inputs", {}).items():
+        if not Path(path).is_file() or hashlib.sha256(Path(path).read_bytes()).hexdigest() != digest:
+            raise RunMissing(f"{path} has changed since the run in {folder}")
+
     # A run that gave no value leaves no line in values.csv.
     values = {}
     values_path = folder / "spec" / "values.csv"
@@ -39,8 +46,8 @@ def read_run(config_path):
         with values_path.open() as handle:
             for line in csv.DictReader(handle):
                 corner = line["where"].split()[0]
-                values.setdefault((line["row"], corner), []).append((float(line["value"]), line["netlist"]))
-    return config, report, values
+                values.setdefault((line["row"], corner), []).append(float(line["value"]))
+    return config, report, values, folder
 
 
 def outside(row, value):
@@ -58,10 +65,10 @@ def limit_text(row):
 def cell_text(row, found):
     if not found:
         return "**missing**"
-    misses = [value for value, _ in found if outside(row, value)]
+    misses = [value for value in found if outside(row, value)]
     if misses:
         return "**" + ", ".join(f"{value:.3g}" for value in misses) + " miss**"
-    return ", ".join(f"{value:.3g}" for value, _ in found)
+    return ", ".join(f"{value:.3g}" for value in found)
 
 
 def simple_table(header, rows):
@@ -72,19 +79,30 @@ def simple_table(header, rows):
     return lines + [rule]
 
 
-def run_commit():
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!doc/crossings.rst"]).returncode != 0
-    return commit + (" with uncommitted changes" if dirty else "")
+def paragraph(*sentences):
+    return textwrap.wrap(" ".join(sentences), 79) + [""]
 
 
-def write(config_path, output, command):
-    config, report, values = read_run(config_path)
+def condition_text(at):
+    units = {"temp": " C", "vdd": " V"}
+    return " and ".join("/".join(f"{value:g}{units.get(key, '')}" for value in values) for key, values in at.items())
+
+
+def write(config_path, output, command, commit):
+    config, report, values, folder = read_run(config_path)
     corners = config["corner"]
     rows = config["spec"]
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
-    others = [cell for cell in config["library"]["cells"] if cell not in drawn]
+
+    # blocks that the run took from an extraction
+    extracted = sorted(path.name.removesuffix(".spice") for path in (folder / "netlists").glob("*.spice")
+                       if not path.name.endswith(".schematic.spice"))
+    others = [cell for cell in config["library"]["cells"] if cell not in extracted]
+    if extracted:
+        source = (f"The figures come from the extracted {' and '.join(extracted)} and from the"
+                  f" schematic of the other blocks ({', '.join(others)}).")
+    else:
+        source = f"The figures come from the schematic of every block ({', '.join(others)})."
 
     # corner table
     corner_rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
@@ -94,24 +112,15 @@ def write(config_path, output, command):
     figure_rows, misses = [], []
     for row in rows:
         found_by_corner = [values.get((row["name"], corner["name"]), []) for corner in corners]
-        netlists = sorted({netlist for found in found_by_corner for _, netlist in found}) or ["none"]
-        status = items.get(row["name"], {}).get("status", "not run")
+        item = items.get(row["name"], {"status": "not run", "text": "the report holds no item for this row"})
         figure_rows.append([row["name"], limit_text(row), row.get("unit", "")]
-                           + [cell_text(row, found) for found in found_by_corner]
-                           + ["/".join(netlists), status])
-        if status != "pass":
-            misses.append([row["name"], items.get(row["name"], {}).get("text", "no item in the report")])
-
-    fixed = [f"{row['name']} at " + ", ".join(f"{key}={'/'.join(str(v) for v in value)}" for key, value in row["at"].items())
-             for row in rows if "at" in row]
-
-    if drawn:
-        source = f"The figures come from the extracted {' and '.join(drawn)} and from the schematic of the other blocks ({', '.join(others)})."
-    else:
-        source = f"The figures come from the schematic of every block ({', '.join(others)})."
+                           + [cell_text(row, found) for found in found_by_corner] + [item["status"]])
+        if item["status"] != "pass":
+            misses.append(f"- {row['name']}: {item['text']}")
+    fixed = [f"{row['name']} at {condition_text(row['at'])}" for row in rows if "at" in row]
 
     text = [
-        ".. Generated by doc/crossings.py from build/signoff/" + report["name"] + "/ after 'make crossings'.",
+        f".. Generated by doc/crossings.py from build/signoff/{report['name']}/ after 'make crossings'.",
         ".. Do not edit by hand; run 'make crossings' again.",
         "",
         "================",
@@ -121,43 +130,37 @@ def write(config_path, output, command):
         "1. Crossing corners",
         "===================",
         "",
-        "Each block's shortest bench is run once at the crossings of process, supply,",
-        "temperature and passives that the specification's ranges allow and that the",
-        "five sign-off corners leave out. The corners are given in the table below.",
-        "",
+        *paragraph("Each block's shortest bench is run once at the crossings of process, supply,",
+                   "temperature and passives that the specification's ranges allow and that the",
+                   "five sign-off corners leave out. The corners are given in the table below."),
         *simple_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"], corner_rows),
         "",
         "2. Figures",
         "==========",
         "",
-        "The table below gives every figure of those benches at every crossing corner,",
-        f"from ``{command}`` (``make crossings``) at commit {run_commit()}.",
-        source,
-        "Limits are the specification's. A figure that misses its limit is in bold and",
-        "marked miss, and a run that gave no figure is marked missing. The last",
-        "column is the row's status in the run.",
-    ]
-    if fixed:
-        text += ["Rows with a fixed condition are run at it at every corner (" + "; ".join(fixed) + ")."]
-    header = ["Row", "Limit", "Unit"] + [corner["name"] for corner in corners] + ["Netlist", "Status"]
-    text += ["", *simple_table(header, figure_rows), ""]
-
-    text += [
+        *paragraph("The table below gives every figure of those benches at every crossing corner,",
+                   f"from ``{command}`` (``make crossings``) at commit {commit}.", source,
+                   "Limits are the specification's. A figure that misses its limit is in bold and",
+                   "marked miss, and a run that gave no figure is marked missing. The last",
+                   "column is the row's status in the run.",
+                   *([f"Rows with a fixed condition are run at it at every corner ({'; '.join(fixed)})."] if fixed else [])),
+        *simple_table(["Row", "Limit", "Unit"] + [corner["name"] for corner in corners] + ["Status"], figure_rows),
+        "",
         "3. Verdict",
         "==========",
         "",
-        f"The run ended SIGNOFF {report['verdict']}.",
     ]
     if misses:
-        text += ["Each row that did not pass is listed below with the run's own line for it.", ""]
-        text += [f"- {name}: {line}" for name, line in misses]
+        text += paragraph(f"The run ended SIGNOFF {report['verdict']}. Each row that did not pass is listed",
+                          "below with the run's own line for it.")
+        text += misses
     else:
-        text += ["Every row held at every crossing corner."]
-    Path(output).write_text("\n".join(text) + "\n")
+        text += paragraph(f"The run ended SIGNOFF {report['verdict']}, and every row held at every crossing corner.")
+    Path(output).write_text("\n".join(text).rstrip() + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         sys.exit(__doc__.strip())
     try:
         write(*sys.argv[1:])
