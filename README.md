@@ -96,6 +96,10 @@ make chain     # the whole chain at typical, printing each burst and bursts_pass
 make test      # everything CI runs: pytest, the SiPM check, signoff run, the pending list
 ```
 
+`make crossings JOBS=3` runs each block's shortest bench at the six corner
+crossings that CI leaves out (`signoff/crossings/okelo_pulse_crossings.toml`)
+and writes the results to `doc/crossings.rst`, misses included.
+
 `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib) and
 any missing system tools, then calls `make test`.
 
