@@ -39,9 +39,9 @@ xcc  zero   QOUT   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * the drawn unit is 72 fF for 82 fF in all, a gain of 0.76 mV/fC at tt.
 xcf  SUM    QOUT   sky130_fd_pr__cap_mim_m3_1 w=5.86 l=5.86                $ 72 fF, with 10 fF of its wiring
 
-* bright range part, 1.13 pF, which with its wiring and the frame's edges
+* bright range part, 1.14 pF, which with its wiring and the frame's edges
 * makes 1.33 pF in all
-xcb  plate  QOUT   sky130_fd_pr__cap_mim_m3_1 w=23.71 l=23.71              $ drawn as a frame round xcf
+xcb  plate  QOUT   sky130_fd_pr__cap_mim_m3_1 w=23.88 l=23.88              $ drawn as a frame round xcf
 xm10 plate   RNG     SUM    VSS sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ under 200 Ohm against 1.275 pF
 xm11 plate   RNGB    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ only holds the plate at QOUT
 xm12 plate   RNG     QOUT   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long to limit leakage in the bright range

@@ -9,25 +9,42 @@ microcells full scale) and bright (47 uV/fC, 64 microcells full scale).
 
 ## 1. Design
 
-A regulated NMOS mirror holds the SiPM anode near VAN and makes two copies of
-its current. The fast copy is turned around by a PMOS mirror into a load
-resistor, shaped by a 20 ns CR high-pass and compared with VTH. The slow
-copy, scaled 1/16, is integrated on an 85 fF MIM capacitor (1.36 pF in the
-bright range) with a 23 MOhm poly shunt and a baseline holder, and a peak
-detector holds the integrator's maximum until RST.
+An NMOS mirror holds the SiPM anode near VAN and makes two copies of its
+current. A 7.2 pF capacitor from the anode to the mirror's gate makes the
+input device a diode at signal frequencies, and a slow servo amplifier sets
+the anode's rest level against VAN. A standing current of 28 uA keeps the
+input device's idle gm near 0.5 mS, so the anode is back within a few
+millivolts of rest 150 ns after a full-scale pulse, and most of that current's
+copies are returned before they reach the integrator and the shaper. The
+fast copy is turned around by a PMOS mirror into a load resistor, shaped by a
+20 ns CR high-pass and compared with VTH. The slow copy, scaled 1/16, is
+integrated on a MIM feedback capacitor of 82 fF in all (1.33 pF in the bright
+range) with a 23 MOhm poly shunt and a baseline holder, and a peak detector
+holds the integrator's maximum until RST.
 
 ```
  ANODE ─► input_mirror ──fast copy (x1, x1/16 bright)──► fast_shaper ──F──► hit_comparator ──► HIT
- (4 pF)   error amplifier                               PMOS mirror, 80 kOhm,     ▲ VTH
-          holds ANODE at VAN                            20 ns CR
+ (4 pF)   7.2 pF anode-to-gate,                         PMOS mirror, 80 kOhm,     ▲ VTH
+          slow servo to VAN                             20 ns CR
           └──slow copy x1/16──► SUM ─► charge_integrator ──QOUT──► peak_hold ──► PEAK
-                                        85 fF | 1.36 pF, shunt in ten taps,
+                                        82 fF | 1.33 pF, shunt in ten taps,
                                         NMOS reset, baseline holder
- IBIAS ─► bias_gen ─► VBN, VBP, VAN, VSUM       EN, RST, RANGE ─► control ─► every block
+                                                  ▲ freeze
+                                        freeze_comparator (QOUT above VSUM)
+ IBIAS ─► bias_gen ─► VBH (always on), VBN, VBP, VAN, VSUM   EN, RST, RANGE ─► control ─► every block
 ```
 
+The baseline holder is frozen while the reset is active and while QOUT stands
+more than about 47 mV above VSUM, for at most about 30 us, so it sees only
+the baseline and the rest state has a single operating point. While EN is
+low, the anode loop, VAN, VSUM and the holder's bias stay on, so the anode
+stays at VAN, and after EN rises the internal reset is held for about 1 us
+by an RC timer while the gated bias lines recharge.
+
 Each block is one hand-written SPICE subcircuit in `cells/`, and the top level
-is `cells/okelo_pulse.spice`. The pins are listed below.
+is `cells/okelo_pulse.spice`. input_mirror and charge_integrator are drawn by
+`layout/okelo_core.py` and simulated from Magic's extraction. The pins are
+listed below.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -35,9 +52,9 @@ is `cells/okelo_pulse.spice`. The pins are listed below.
 | IBIAS | in | 5 uA bias current, sunk |
 | VTH | in | hit threshold, 0 to 0.5 V above VSS |
 | RANGE | in, static | 0 sensitive, 1 bright; changed only while RST is high |
-| EN | in, static | 0 powers down, clamps ANODE, holds both resets and freezes the holder |
+| EN | in, static | 0 powers down all but the anode loop and the references, and holds both resets; the reset is held for about 1 us after EN rises |
 | RST | in | 1 clears the integrator and the peak hold, at least 50 ns |
-| QOUT | out | integrator output, rest level near 0.45 V, 1 V full scale |
+| QOUT | out | integrator output, rest level near 0.46 V, 1 V full scale |
 | PEAK | out | held maximum of QOUT, reset to QOUT |
 | HIT | out | high while F is above VTH |
 | VDD, VSS | supply | 1.62 to 1.98 V |
@@ -93,15 +110,19 @@ the tools below:
 
 ```
 make chain     # the whole chain at typical, printing each burst and bursts_passed
-make test      # everything CI runs: pytest, the SiPM check, signoff run, the pending list
+make test      # everything CI runs: Python packages, pytest, the SiPM check, the GDS, signoff run, the pending list
 ```
+
+`make test` first installs the Python packages it uses (numpy, scipy, pytest
+and matplotlib, and the klayout module for the layout script) where they are
+missing. `.ci/run` installs any missing system tools and then calls
+`make test`. A whole sign-off run of the front end takes about 40 minutes on
+8 cores, more than the 30 minutes aimed at, because every transient runs on
+the extracted core.
 
 `make crossings JOBS=3` runs each block's shortest bench at the six corner
 crossings that CI leaves out (`signoff/crossings/okelo_pulse_crossings.toml`)
 and writes the results to `doc/crossings.rst`, misses included.
-
-`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib) and
-any missing system tools, then calls `make test`.
 
 The project needs these tools:
 
@@ -110,15 +131,17 @@ The project needs these tools:
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means every miss stands in `signoff/pending` |
 | ngspice | every bench |
 | SKY130 under `PDK_ROOT` | device models |
-| Python 3 with numpy and scipy | the measurements in `okelo_pulse/` (burst judgement, INL fit, loop margin, noise contributions) |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the drawn blocks, through `signoff` |
+| Python 3 with numpy, scipy and the klayout module | the measurements in `okelo_pulse/` and the layout script |
 
 ## 4. Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top level |
+| `layout/` | the klayout.db script that draws input_mirror and charge_integrator |
 | `benches/` | ngspice decks, the SiPM bench model and the front end's bench wrapper |
 | `okelo_pulse/` | measurements run as a bench's post |
 | `tests/` | pytest on the measurements, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the copied locked limits and the pending list |
-| `doc/` | design review, design notes, and the plot generator with its output |
+| `signoff/` | the sign-off configurations (front end, drawn blocks, crossings), the copied locked limits and the pending list |
+| `doc/` | design review, design notes, crossings, and the plot generators with their output |
