@@ -125,8 +125,9 @@ xfb    anb    rstd   qoutb  peakb  hitb   vdd    frontend range=1
 * ---------------------------------------------------------------------------
 
 * feedback capacitance
-* The step is read 60 to 120 ns after the pulse, once the OTA has settled
-* and before the shunt line, whose own capacitance delays it, draws charge.
+* The step is read 70 to 130 ns after the pulse starts, once the OTA has
+* settled and before the shunt line, whose own capacitance delays it, draws
+* charge.
 .meas tran base_rs  avg   v(qirs)   from=60n  to=95n
 .meas tran step_rs  avg   v(qirs)   from=170n to=230n
 .meas tran q_rs     integ i(virs)   from=95n  to=230n
