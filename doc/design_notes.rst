@@ -186,3 +186,72 @@ tt against 0.726 and 45.4 on the schematic. The drawn unit is now 62 fF
 1.33 pF, the centres of the gain window. Because the wiring does not follow
 the MIM's corners, the capacitor spread over corners also shrinks.
 
+
+Gain budget
+===========
+
+The charge gain is the slow copy's ratio over 16, times the share of the
+charge that the anode loop and the shunt leave, over the feedback
+capacitance: G = r/16 (1 - a)(1 - b) / Cf. The ``gain_budget`` bench
+measures each term on its own block and compares their product with the gain
+of the whole front end, measured as the gain bench measures it, in the same
+run. Cf is the charge of a rectangle drawn from SUM of the integrator alone
+over the QOUT step 70 to 130 ns after it starts. The rectangle is 1 ns wide in
+the sensitive range and 10 ns in the bright range, where 1 ns pulled SUM
+0.34 V below ground. The ballistic loss b is the shortfall of the QOUT peak
+for the same charge with the SiPM's 22 ns decay. The ratio r is sixteen times
+the slow copy's increment 100 to 150 ns after an anode step of 15 uA or
+250 uA, with SLOW held at VSUM. The anode loss a is the slow-copy charge of a
+two-cell burst in the front end, from 95 to 700 ns, that is missing against
+r times the SiPM charge, so that r is not counted twice.
+
+The table gives the terms at each corner from
+``signoff sim signoff/okelo_pulse.toml gain_budget --corner CORNER --samples 0``
+(extracted input mirror and integrator, the other blocks as schematics).
+
+========================== ======= ======= ======= ======= =======
+Term                       tt      ss_cold ss_hot  ff_cold ff_hot
+========================== ======= ======= ======= ======= =======
+Cf, sensitive (fF)         79.58   88.86   89.40   70.87   72.22
+Cf, bright (fF)            1301    1473    1475    1141    1146
+Ballistic, sensitive (%)   0.20    0.07    0.05    0.29    0.27
+Ballistic, bright (%)      0.03    0.01    0.01    0.05    0.04
+Ratio, sensitive           1.014   1.013   1.012   1.016   1.013
+Ratio, bright              0.991   0.992   0.982   0.995   0.982
+Anode loss, sensitive (%)  4.79    7.28    4.50    4.79    5.00
+Anode loss, bright (%)     1.05    1.07    1.69    1.20    2.17
+Predicted (mV/fC)          0.757   0.660   0.676   0.851   0.831
+Measured (mV/fC)           0.773   0.692   0.690   0.867   0.851
+Closure, sensitive (%)     2.06    4.57    2.05    1.92    2.42
+Predicted (uV/fC)          47.09   41.64   40.92   53.85   52.38
+Measured (uV/fC)           47.37   41.91   41.09   54.28   52.73
+Closure, bright (%)        0.58    0.64    0.42    0.80    0.65
+========================== ======= ======= ======= ======= =======
+
+The circuit's share is the product r (1 - a)(1 - b), which is 1 for an ideal
+chain, and the MIM's share is the change of the gain that Cf alone makes
+against tt, which is mostly the capacitor corner. Cf holds about 20 fF (sensitive) and 100 fF (bright) of extracted
+wiring that does not follow the capacitor corner, so the MIM's share is a
+little smaller than the capacitor's own spread. The table gives both shares in
+percent of the nominal gain.
+
+=========================== ======= ======= ======= ======= =======
+Share (%)                   tt      ss_cold ss_hot  ff_cold ff_hot
+=========================== ======= ======= ======= ======= =======
+Circuit, sensitive          -3.6    -6.2    -3.4    -3.5    -4.0
+Circuit, bright             -2.0    -1.9    -3.5    -1.7    -4.0
+MIM against tt, sensitive   0       -10.4   -11.0   +12.3   +10.2
+MIM against tt, bright      0       -11.7   -11.8   +14.0   +13.6
+=========================== ======= ======= ======= ======= =======
+
+The sensitive prediction is low by 1.9 to 4.6%, and the closure row misses
+at ss_cold. At tt the cause is the window, not a block: the slow copy carries
+a tail of about -2 nA after the QOUT peak, while the anode settles back to
+VAN, and that charge enters a but cannot lower a peak already passed. A scratch
+deck at tt with the front end alone (schematic bias, extracted core) gives
+16 times the slow-copy charge against the SiPM charge of 0.996 up to the peak
+at 251 ns and 0.966 up to 700 ns. With both charges taken up to the peak, the
+sensitive prediction at tt would be within 0.4% of the measured gain. The
+bright anode loss was not split in the same way. The measured gains at tt
+equal the gain bench's (0.773 mV/fC and 47.37 uV/fC), so the probe in the
+slow copy's wire leaves the front end undisturbed.
