@@ -329,3 +329,29 @@ sensitive prediction at tt would be within 0.4% of the measured gain. The
 bright anode loss was not split in the same way. The measured gains at tt
 equal the gain bench's (0.773 mV/fC and 47.37 uV/fC), so the probe in the
 slow copy's wire leaves the front end undisturbed.
+
+Shunt time constant
+===================
+
+ngspice drops the poly resistor's temperature coefficient, so the shunt's
+time constant at the hot corners is worked by hand from the kit's model
+(res_xhigh_po: tc1 = -1.47e-3 - 5e-7 rs, about -2.47e-3 /K with rs near
+2 kOhm, and tc2 = 2.7e-6 /K2, about 25 C). The ten sections make 23 MOhm at
+27 C. The table takes the resistor corner as 15% and the feedback
+capacitance from the gain budget bench.
+
+========== ============== ================ =========== ========
+Corner     Resistor share Temperature term Cf (fF)     tau_f
+========== ============== ================ =========== ========
+ff_hot     0.85           0.780            72.2        1.10 us
+ss_hot     1.15           0.780            89.4        1.84 us
+tt         1.00           1.000            79.6        1.83 us
+ss_cold    1.15           1.172            88.9        2.76 us
+========== ============== ================ =========== ========
+
+The shortest is 1.10 us at ff_hot, above the 1 us that the shunt must give,
+with 10% to spare. The gain bench at ff_hot does not see the temperature
+term. For a 22 ns recovery into a leaky integrator the peak falls short by
+7.8% with 1.10 us and by 6.4% with the 1.41 us that ngspice simulates, so
+the simulated gain at ff_hot is about 1.5% higher than the hand figure, on
+the side where the window has the least room.
