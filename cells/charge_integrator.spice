@@ -46,9 +46,13 @@ xm10 plate   RNG     SUM    VSS sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.4
 xm11 plate   RNGB    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ only holds the plate at QOUT
 xm12 plate   RNG     QOUT   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long to limit leakage in the bright range
 
-* reset with half-size dummy on SUM
+* reset, a transmission gate with half-size dummies on SUM
+* At the start of a reset QOUT and SUM meet near 1.3 V, where the NMOS alone
+* is off at 1.62 V, and a bright reset then lasted longer than 50 ns.
 xm13 QOUT    RSTI    SUM    VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ about 1 kOhm, small charge
 xm14 SUM     rstlate SUM    VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half of xm13
+xm17 QOUT    RSTIB   SUM    VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ conducts near 1 V, where xm13 stops at 1.62 V
+xm18 SUM     RSTI    SUM    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half of xm17, on after it
 
 * The dummies take their gate from RSTI through a local inverter, so they turn
 * on after the switches turn off. RSTIB leads RSTI at release, and dummies on

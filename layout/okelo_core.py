@@ -282,9 +282,9 @@ INTEGRATOR_ROWS = [
                        "hsense", "hnsrc", "hleft", "hturn"] + TAPS,
      ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "rstlate", "FRZB", "hleft", "hturn"], 220.0),
     ("nunits", 108.0, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 402.0),
-    ("pmos", 122.5, "p", ["VDD", "mirror", "tail", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
+    ("pmos", 122.5, "p", ["VDD", "SUM", "mirror", "tail", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
                         "hsense", "hpsrc"],
-     ["SENSE", "VSUM", "VBP", "drive", "pbias", "RNG", "RSTI", "RSTIB", "FRZ"], 113.0),
+     ["SENSE", "VSUM", "VBP", "drive", "pbias", "RNG", "RSTI", "RSTIB", "FRZ"], None),
     ("holder", 149.0, "p", ["VDD", "hleft", "htail", "hright", "hstack", "SUM"], ["hsense", "hsum", "VBH", "hold", "hleft"], 318.0),
     ("punits", 179.5, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 402.0),
 ]
@@ -325,6 +325,8 @@ INTEGRATOR_DEVICES = [
     ("xm15", "pmos", 105.0, "p", 0.84, 0.15, ["RSTI"], ["rstlate", "VDD"], False),
     ("xh12", "pmos", 107.0, "p", 0.42, 0.15, ["RSTIB"], ["QSENSE", "hsense"], False),
     ("xh7", "pmos", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
+    ("xm17", "pmos", 111.0, "p", 0.84, 0.15, ["RSTIB"], ["QOUT", "SUM"], False),
+    ("xm18", "pmos", 113.0, "p", 0.42, 0.15, ["RSTI"], ["SUM", "SUM"], False),
     # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
     ("xh10", "holder", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
     ("xh1 xh2", "holder", 108.5, "p", 4, 8, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
