@@ -79,8 +79,8 @@ xcc1    SENSE  GATE   sky130_fd_pr__cap_mim_m3_1 w=60 l=60                      
 * standing current
 * Iq of 28 uA (the narrow units carry 1.7 uA each) keeps the input device's
 * idle gm near 0.5 mS, which sets the anode's recovery after a pulse. Most of
-* its copies are returned, so that SUM and the shaper see about 0.15 uA and
-* 4 uA of it. The SUM return is a slightly longer unit, because the holder can
+* its copies are returned, so that SUM and the shaper see about 0.3 uA and
+* 3.5 uA of it. The SUM return is a slightly longer unit, because the holder can
 * only source and must see a net sink at SUM whatever the mismatch of the 1/16
 * copy. A larger sink raises the holder's loop gain and costs its margin.
 xmq1    ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit

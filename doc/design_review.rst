@@ -8,8 +8,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete
 cases through it at the worst corner. The table below keeps each finding
 with its severity, the fix that went into the plan, and the bench that
-covers it with what the bench showed. Results are from the sign-off run of
-the schematic that the README gives (section 2).
+covers it with what the bench showed. Results in this section are from the
+first chain's sign-off run on the schematic, before the anode loop was
+rebuilt; the current figures are in the README (section 2).
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +140,9 @@ and where it stands.
      - The rule is written into the pending list: the gain and model benches
        instantiate the extracted input_mirror and charge_integrator together
        and fail if either netlist is missing.
-     - not built yet (drawn core pending).
+     - built: the models configuration gives both drawn blocks their
+       layout key, so every bench, gain included, simulates the two
+       extractions together, and a missing GDS fails the run.
    * - 5
      - The linearity and reset benches apply fixed charges, which stop near
        0.78 V at ss_cold.
@@ -147,3 +150,201 @@ and where it stands.
        the overvoltage so that the ideal swing runs from 0.05 to 0.95 V
        (inl) and to 1 V (reset).
      - fixed.
+
+3. Findings on the first chain
+==============================
+
+The first whole chain was read as a design review at tt and ss_cold, with a
+few extra runs. Each finding below was repaired or carried into the pending
+list by the work that followed. Results are from the sign-off run named in
+the README (section 2), on the extracted input mirror and integrator unless
+a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and result
+   * - 11
+     - Anode recovery at tt: the 1.5 uA error amplifier integrates through
+       the pulse and slews its gate back, so ANODE undershoots and returns
+       over about 1 us, and the reset rows miss.
+     - critical
+     - Standing current 28 uA, 7.2 pF from ANODE to the mirror's gate so the
+       input device is a diode at signal frequencies, servo kept slow
+       (design note 14).
+     - reset bench: {R11}
+   * - 12
+     - EN wake-up at tt: EN low clamps ANODE to VSS and collapses the bias,
+       and a burst 1 us after EN rises gives no HIT.
+     - critical
+     - The anode loop, VAN, VSUM and the holder's bias stay on while
+       disabled; the internal reset is held about 1 us after EN rises.
+     - wake bench (own rows): {R12}
+   * - 13
+     - ss_cold start: benches without a power-on reset start with the freeze
+       latch set, and QOUT rails at VDD.
+     - critical
+     - Stateless, time-limited freeze from a comparator (QOUT above VSUM);
+       no .nodeset in any bench.
+     - {R13}
+   * - 14
+     - Gain spread over corners larger than the MIM alone explains.
+     - major
+     - Feedback capacitors set for the extracted wiring so that tt sits at
+       0.76 mV/fC and 47 uV/fC; a gain budget from block runs is being
+       built (pending).
+     - gain bench: {R14}
+   * - 15
+     - Held peak 37.9 mV at ff_hot, because the charger's dead zone grows
+       with DIBL.
+     - major
+     - Wider load mirror, longer relay mirror, smaller sink and a 1.5 pF hold
+       capacitor (design note 19).
+     - peak bench: {R15}
+   * - 16
+     - No linearity value at ss_hot and ff_hot, 'timestep too small' at
+       ss_cold.
+     - major
+     - The compression came from the old anode loop; the bench's scaling is
+       unchanged.
+     - inl bench: {R16}
+   * - 17
+     - The chain stops with 'timestep too small' at the first bright
+       arrival with 2 ns rms jitter.
+     - major
+     - The SiPM model drew each arrival again at every use; it is now drawn
+       once on the instance line (design note 20).
+     - chain bench with 2 ns jitter: {R17}
+   * - 18
+     - input_loop checks only 4 pF, while the bright anode sees about 10 pF
+       in the chain.
+     - minor
+     - input_loop runs each current with the chain's SiPM load and with a
+       plain 4 pF.
+     - input_loop: {R18}
+
+4. Findings on the revised plan
+===============================
+
+The revised plan was reviewed before it was built. Its rows and their state
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and result
+   * - 19
+     - A flat 1 mV anode target cannot hold with 45 degrees up to 1 mA while
+       the loop gain follows the input device's gm.
+     - critical
+     - Target from the reset rows (3 mV sensitive, 20 mV bright). The loop
+       is made first order at every current rather than of constant gain:
+       its crossover still moves about ten times from idle to 1 mA (15 to
+       158 MHz at tt), with 86 to 93 degrees.
+     - reset bench, ANODE at release: {R19}
+   * - 20
+     - The holder latch gives two DC solutions and a 1 kHz holder cannot
+       settle inside a run.
+     - critical
+     - Stateless freeze, limited to about 30 us (design note 16), holder
+       started from the operating point; the supply-ramp start-up is a make
+       target outside CI.
+     - {R20}
+   * - 21
+     - function_corners inherits the MIM spread, and the first burst came
+       45 ns after the power-on reset.
+     - serious
+     - The chain's first burst is 45 ns after the reset as before, with the
+       integrator settled from the operating point; function_corners is
+       carried with the gain rows.
+     - chain bench: {R21}
+   * - 22
+     - A circuit fault in a drawn block no longer reaches the simulated
+       netlist.
+     - major
+     - slow_copy_two_units patches the layout script and the schematic and
+       rebuilds the GDS.
+     - fault run: {R22}
+   * - 23
+     - Wake-up on a window around VAN has no workable threshold.
+     - serious
+     - The wake-up reset ends on an RC timer (about 1 us at tt, 1.3 us at
+       ss with res and cap high), and the anode loop never stops.
+     - wake bench: {R23}
+
+5. Review of the anode loop, wake-up and freeze
+===============================================
+
+The change to the anode loop, the wake-up and the holder freeze was given,
+with the specification, the locked limits and the plan before and after the
+change, to one reviewer who had no part in it. It worked concrete cases by
+hand and with small decks of its own on the cells as first built, and
+reported seven faults. The table gives each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and result
+   * - R1
+     - The freeze comparator's reference device on SUM coupled its tail's
+       0.4 V step into SUM and cut the sensitive gain by about a third; on
+       the VSUM line it still kicked VSUM by 5 mV during a reset.
+     - critical
+     - Reference taken from VSUM through 1 MOhm onto a local 1 pF, and a
+       common-source gain stage before the logic (design note 17).
+     - gain bench: {RR1}
+   * - R2
+     - At ff_hot the comparator's output could not reach a logic level and
+       the operating point had three solutions, one with QOUT at VDD.
+     - critical
+     - Rail-to-rail gain stage; every bench starts from its operating point.
+     - {RR2}
+   * - R3
+     - With EN low, the gate clamp drew 26 uA from an anode that only VAN's
+       1.25 uA fed, so ANODE sat near 0 V and a burst 2 us after EN failed at
+       ss_cold and ff_hot.
+     - critical
+     - Clamps removed; the anode loop stays on while disabled, the gated
+       lines have 50 kOhm filters.
+     - wake bench: {RR3}
+   * - R4
+     - Reset rows at ss_cold: the bright reset leaves QOUT at 0.7 V at
+       release and PEAK's NMOS reset does not conduct.
+     - serious
+     - PEAK reset is a transmission gate.
+     - reset bench: {RR4}
+   * - R5
+     - The reset bench's calibration asks for 4.2 V of overvoltage when the
+       one-cell swing is small, and the SiPM model then latches.
+     - major
+     - Removed with R1 (the one-cell swing is back near 0.25 V); no guard in
+       the bench yet (pending).
+     - {RR5}
+   * - R6
+     - RANGE changed from bright to sensitive under a 100 ns RST gives a HIT
+       without light and a drifting baseline.
+     - major
+     - Not built yet (pending, with the RANGE-under-RST bench).
+     - not run
+   * - R7
+     - The larger standing current raises the noise of the stretch row from
+       about 2 to 10 fC.
+     - minor
+     - Accepted: the stretch row gates nothing, and the reset rows need the
+       idle gm.
+     - noise bench: {RR7}
