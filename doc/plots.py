@@ -35,7 +35,7 @@ def main(folder):
         axis.grid(alpha=0.3)
         axis.legend(loc="upper left", fontsize=7)
     axes[-1].set_xlabel("time (us)")
-    figure.suptitle("Chain at tt: one, two and four cells, schematic", fontsize=9)
+    figure.suptitle("Chain at tt: one, two and four cells, 2 ns arrival jitter, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(__file__).parent / "chain_tt.png", dpi=90)
 
