@@ -8,9 +8,10 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/okelo_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/okelo_pulse_crossings.toml
+STARTUP   := signoff/startup/okelo_pulse_startup.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup chain sipm pytest gds signoff crossings pending test clean
+.PHONY: setup chain sipm pytest gds signoff crossings startup pending test clean
 
 # Python packages of the measurements, tests and layout script
 setup:
@@ -52,6 +53,15 @@ crossings: gds
 	  $(SIGNOFF) run -j $(JOBS) $(CROSSINGS); status=$$?; \
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	  $(PYTHON) doc/crossings.py $(CROSSINGS) doc/crossings.rst "$(SIGNOFF) run -j $(JOBS) $(CROSSINGS)" $$commit
+
+# start-up from a supply ramp, outside CI
+# One ngspice run at a time, niced, as the run shares the machine.
+startup: gds
+	@echo "== signoff run $(STARTUP)"
+	@commit=$$(git describe --always --dirty --abbrev=12); \
+	  nice $(SIGNOFF) run -j 1 $(STARTUP); status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	  $(PYTHON) doc/startup.py $(STARTUP) doc/startup.rst "$(SIGNOFF) run -j 1 $(STARTUP)" $$commit
 
 pending:
 	@echo "== signoff/pending"
