@@ -30,8 +30,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The run holds no pulse, so a 1 us step is enough once the supply is up.
-tran 10n 3m 0 1u
+* The run holds no pulse, so a 5 us step is enough once the supply is up.
+* The hold node rises with VDD through its 10 pF and then falls at about
+* 0.4 V/ms at tt, so QOUT leaves VDD only after about 3 ms.
+tran 10n 10m 0 5u
 
 * failed measures keep these values
 let unmeasured          = -1e30
@@ -47,14 +49,14 @@ let vsum_sensitive_v    = unmeasured
 let vsum_bright_v       = unmeasured
 
 * final values, mean of the last 100 us
-meas tran final_sensitive_v avg v(qouts)         from=2.9m to=3m
-meas tran final_bright_v    avg v(qoutb)         from=2.9m to=3m
-meas tran anode_sensitive_v avg v(ans)           from=2.9m to=3m
-meas tran anode_bright_v    avg v(anb)           from=2.9m to=3m
-meas tran van_sensitive_v   avg v(xfs.xdut.van)  from=2.9m to=3m
-meas tran van_bright_v      avg v(xfb.xdut.van)  from=2.9m to=3m
-meas tran vsum_sensitive_v  avg v(xfs.xdut.vsum) from=2.9m to=3m
-meas tran vsum_bright_v     avg v(xfb.xdut.vsum) from=2.9m to=3m
+meas tran final_sensitive_v avg v(qouts)         from=9.9m to=10m
+meas tran final_bright_v    avg v(qoutb)         from=9.9m to=10m
+meas tran anode_sensitive_v avg v(ans)           from=9.9m to=10m
+meas tran anode_bright_v    avg v(anb)           from=9.9m to=10m
+meas tran van_sensitive_v   avg v(xfs.xdut.van)  from=9.9m to=10m
+meas tran van_bright_v      avg v(xfb.xdut.van)  from=9.9m to=10m
+meas tran vsum_sensitive_v  avg v(xfs.xdut.vsum) from=9.9m to=10m
+meas tran vsum_bright_v     avg v(xfb.xdut.vsum) from=9.9m to=10m
 
 * last exit from the 10 mV band
 let error_sensitive = abs(v(qouts) - final_sensitive_v)
@@ -90,8 +92,8 @@ print settle_sensitive_us settle_bright_us final_sensitive_v final_bright_v
 print rest_sensitive_mv rest_bright_mv
 print anode_offset_sensitive_mv anode_offset_bright_mv anode_at_van_sensitive anode_at_van_bright
 
-wrdata startup_sensitive.txt v(vdd) v(qouts) v(ans) v(xfs.xdut.van) v(xfs.xdut.vsum)
-wrdata startup_bright.txt    v(vdd) v(qoutb) v(anb) v(xfb.xdut.van) v(xfb.xdut.vsum)
+wrdata startup_sensitive.txt v(vdd) v(qouts) v(ans) v(xfs.xdut.van) v(xfs.xdut.vsum) v(xfs.xdut.xint.hold) v(xfs.xdut.frz)
+wrdata startup_bright.txt    v(vdd) v(qoutb) v(anb) v(xfb.xdut.van) v(xfb.xdut.vsum) v(xfb.xdut.xint.hold) v(xfb.xdut.frz)
 .endc
 
 .end
