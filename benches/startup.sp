@@ -31,8 +31,8 @@ set wr_singlescale
 set wr_vecnames
 
 * The run holds no pulse, so a 5 us step is enough once the supply is up.
-* The hold node rises with VDD through its 10 pF and then falls at about
-* 0.4 V/ms at tt, so QOUT leaves VDD only after about 3 ms.
+* The hold node rises with VDD through its 10 pF and, once the freeze has
+* timed out, falls by about 1.1 V in 6.5 ms at tt before QOUT leaves VDD.
 tran 10n 10m 0 5u
 
 * failed measures keep these values
