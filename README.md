@@ -122,7 +122,10 @@ the extracted core.
 
 `make crossings JOBS=3` runs each block's shortest bench at the six corner
 crossings that CI leaves out (`signoff/crossings/okelo_pulse_crossings.toml`)
-and writes the results to `doc/crossings.rst`, misses included.
+and writes the results to `doc/crossings.rst`, misses included. `make
+startup` runs the front end's start-up from a supply ramp at tt and ss_cold
+(`signoff/startup/okelo_pulse_startup.toml`, one ngspice run at a time, about
+4 minutes) and writes `doc/startup.rst`.
 
 The project needs these tools:
 
@@ -143,5 +146,5 @@ The project needs these tools:
 | `benches/` | ngspice decks, the SiPM bench model and the front end's bench wrapper |
 | `okelo_pulse/` | measurements run as a bench's post |
 | `tests/` | pytest on the measurements, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (front end, drawn blocks, crossings), the copied locked limits and the pending list |
-| `doc/` | design review, design notes, crossings, and the plot generators with their output |
+| `signoff/` | the sign-off configurations (front end, drawn blocks, crossings, start-up), the copied locked limits and the pending list |
+| `doc/` | design review, design notes, crossings, start-up, and the generators with their output |
