@@ -355,3 +355,14 @@ term. For a 22 ns recovery into a leaky integrator the peak falls short by
 7.8% with 1.10 us and by 6.4% with the 1.41 us that ngspice simulates, so
 the simulated gain at ff_hot is about 1.5% higher than the hand figure, on
 the side where the window has the least room.
+
+24. Operating point lost in a poly resistor
+===========================================
+
+On the extracted integrator, ngspice's first Newton solve of the operating
+point at tt sent one xhigh_po segment's body to about 1e155 V and printed an
+error before it went on to gmin stepping, which found the right point. The
+error voids the run, so the gain, chain, noise, integrator loop and several
+mismatch samples gave no value at tt. The configurations now set noopiter,
+so the operating point starts with gmin stepping. The gain bench's rest
+level at tt moved by 0.07 mV.
