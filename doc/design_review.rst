@@ -177,56 +177,56 @@ a row says otherwise.
      - Standing current 28 uA, 7.2 pF from ANODE to the mirror's gate so the
        input device is a diode at signal frequencies, servo kept slow
        (design note 14).
-     - reset bench: {R11}
+     - reset bench: ANODE within 2.1 to 2.8 mV (sensitive) and 2.7 to 8.4 mV (bright) of rest at the release at the five corners; the integrator rows still miss (31.7 mV sensitive at tt, 13 to 65 mV over the corners, pending) for a cause after the release.
    * - 12
      - EN wake-up at tt: EN low clamps ANODE to VSS and collapses the bias,
        and a burst 1 us after EN rises gives no HIT.
      - critical
      - The anode loop, VAN, VSUM and the holder's bias stay on while
        disabled; the internal reset is held about 1 us after EN rises.
-     - wake bench (own rows): {R12}
+     - wake bench (own rows): two-cell burst passes 2 us after EN rises at four corners, not at ss_cold; QOUT's rest misses in the sensitive range (42 mV at tt), pending.
    * - 13
      - ss_cold start: benches without a power-on reset start with the freeze
        latch set, and QOUT rails at VDD.
      - critical
      - Stateless, time-limited freeze from a comparator (QOUT above VSUM);
        no .nodeset in any bench.
-     - {R13}
+     - no bench uses .nodeset; every row at ss_cold gives a value from the operating point (gain 0.745 mV/fC, integrator 86.7 / 67.6 degrees, holder 65.1 degrees in the run before the last).
    * - 14
      - Gain spread over corners larger than the MIM alone explains.
      - major
      - Feedback capacitors set for the extracted wiring so that tt sits at
        0.76 mV/fC and 47 uV/fC; a gain budget from block runs is being
        built (pending).
-     - gain bench: {R14}
+     - gain bench: 0.669 to 0.839 mV/fC and 40.4 to 53.4 uV/fC over the corners, all met; gain budget bench closes within 0.6% (bright) and 3.8 to 4.8% (sensitive, pending).
    * - 15
      - Held peak 37.9 mV at ff_hot, because the charger's dead zone grows
        with DIBL.
      - major
      - Wider load mirror, longer relay mirror, smaller sink and a 1.5 pF hold
        capacitor (design note 19).
-     - peak bench: {R15}
+     - peak bench: 2.0 to 12.3 mV over the corners, up to 13.1 mV over ten samples.
    * - 16
      - No linearity value at ss_hot and ff_hot, 'timestep too small' at
        ss_cold.
      - major
      - The compression came from the old anode loop; the bench's scaling is
        unchanged.
-     - inl bench: {R16}
+     - inl bench: 1.2 to 1.9% and 0.3 to 1.2% at four corners; no value at tt because ngspice stops on a resistor body (design note 24), pending.
    * - 17
      - The chain stops with 'timestep too small' at the first bright
        arrival with 2 ns rms jitter.
      - major
      - The SiPM model drew each arrival again at every use; it is now drawn
        once on the instance line (design note 20).
-     - chain bench with 2 ns jitter: {R17}
+     - chain bench with 2 ns jitter: runs to the end at every corner: 6 bursts at tt, ff_cold and ff_hot, 5 at ss_cold and 2 at ss_hot (pending).
    * - 18
      - input_loop checks only 4 pF, while the bright anode sees about 10 pF
        in the chain.
      - minor
      - input_loop runs each current with the chain's SiPM load and with a
        plain 4 pF.
-     - input_loop: {R18}
+     - input_loop: worst of seven points 87.8 to 88.0 degrees over the corners.
 
 4. Findings on the revised plan
 ===============================
@@ -251,7 +251,7 @@ are below.
        is made first order at every current rather than of constant gain:
        its crossover still moves about ten times from idle to 1 mA (15 to
        158 MHz at tt), with 86 to 93 degrees.
-     - reset bench, ANODE at release: {R19}
+     - reset bench, ANODE at release: 2.1 to 2.8 mV (sensitive) and 2.7 to 8.4 mV (bright).
    * - 20
      - The holder latch gives two DC solutions and a 1 kHz holder cannot
        settle inside a run.
@@ -259,7 +259,7 @@ are below.
      - Stateless freeze, limited to about 30 us (design note 16), holder
        started from the operating point; the supply-ramp start-up is a make
        target outside CI.
-     - {R20}
+     - every bench starts from its operating point; the supply-ramp record (make startup) settles in 6.8 ms at tt and not within 10 ms in the bright range at ss_cold (pending).
    * - 21
      - function_corners inherits the MIM spread, and the first burst came
        45 ns after the power-on reset.
@@ -267,20 +267,20 @@ are below.
      - The chain's first burst is 45 ns after the reset as before, with the
        integrator settled from the operating point; function_corners is
        carried with the gain rows.
-     - chain bench: {R21}
+     - chain bench: 6 bursts at tt; the slow-corner misses are listed with the gain rows' analysis (pending).
    * - 22
      - A circuit fault in a drawn block no longer reaches the simulated
        netlist.
      - major
      - slow_copy_two_units patches the layout script and the schematic and
        rebuilds the GDS.
-     - fault run: {R22}
+     - fault run: caught by gain_bright_mismatch in the sign-off run, with the GDS rebuilt.
    * - 23
      - Wake-up on a window around VAN has no workable threshold.
      - serious
-     - The wake-up reset ends on an RC timer (about 1 us at tt, 1.3 us at
+     - The wake-up reset ends on an RC timer (sized for about 1 us at tt, longer at
        ss with res and cap high), and the anode loop never stops.
-     - wake bench: {R23}
+     - wake bench: a burst 2 us after EN passes except at ss_cold (pending).
 
 5. Review of the anode loop, wake-up and freeze
 ===============================================
@@ -307,13 +307,13 @@ reported seven faults. The table gives each with what was done.
      - critical
      - Reference taken from VSUM through 1 MOhm onto a local 1 pF, and a
        common-source gain stage before the logic (design note 17).
-     - gain bench: {RR1}
+     - gain bench: 0.751 mV/fC at tt, 0.669 to 0.839 over the corners.
    * - R2
      - At ff_hot the comparator's output could not reach a logic level and
        the operating point had three solutions, one with QOUT at VDD.
      - critical
      - Rail-to-rail gain stage; every bench starts from its operating point.
-     - {RR2}
+     - every row gives a value from the operating point at ff_hot; no bench uses .nodeset.
    * - R3
      - With EN low, the gate clamp drew 26 uA from an anode that only VAN's
        1.25 uA fed, so ANODE sat near 0 V and a burst 2 us after EN failed at
@@ -321,20 +321,20 @@ reported seven faults. The table gives each with what was done.
      - critical
      - Clamps removed; the anode loop stays on while disabled, the gated
        lines have 50 kOhm filters.
-     - wake bench: {RR3}
+     - wake bench: passes at four corners, not at ss_cold (0 bursts, QOUT 1.02 V off its rest), pending.
    * - R4
      - Reset rows at ss_cold: the bright reset leaves QOUT at 0.7 V at
        release and PEAK's NMOS reset does not conduct.
      - serious
      - PEAK reset is a transmission gate.
-     - reset bench: {RR4}
+     - reset bench: ss_cold bright integrator 457 mV before the integrator's reset became a transmission gate, 114 mV after, still pending; PEAK 583 mV there.
    * - R5
      - The reset bench's calibration asks for 4.2 V of overvoltage when the
        one-cell swing is small, and the SiPM model then latches.
      - major
      - Removed with R1 (the one-cell swing is back near 0.25 V); no guard in
-       the bench yet (pending).
-     - {RR5}
+       the bench yet.
+     - one-cell swings near 0.25 V at every corner, so the overvoltage stays near 3 V.
    * - R6
      - RANGE changed from bright to sensitive under a 100 ns RST gives a HIT
        without light and a drifting baseline.
@@ -347,4 +347,4 @@ reported seven faults. The table gives each with what was done.
      - minor
      - Accepted: the stretch row gates nothing, and the reset rows need the
        idle gm.
-     - noise bench: {RR7}
+     - noise bench: 40 fC at tt and 31 to 48 fC over the corners, against the review's 10 fC hand estimate.

@@ -38,8 +38,8 @@ The baseline holder is frozen while the reset is active and while QOUT stands
 more than about 47 mV above VSUM, for at most about 30 us, so it sees only
 the baseline and the rest state has a single operating point. While EN is
 low, the anode loop, VAN, VSUM and the holder's bias stay on, so the anode
-stays at VAN, and after EN rises the internal reset is held for about 1 us
-by an RC timer while the gated bias lines recharge.
+stays at VAN, and after EN rises the internal reset is held by an RC timer
+sized for about 1 us while the gated bias lines recharge.
 
 Each block is one hand-written SPICE subcircuit in `cells/`, and the top level
 is `cells/okelo_pulse.spice`. input_mirror and charge_integrator are drawn by
@@ -61,47 +61,66 @@ listed below.
 
 ## 2. Results
 
-The table gives the typical figures and the worst corner of the sign-off run
-(`signoff run signoff/okelo_pulse.toml`, five corners, schematic with
-junction areas and estimated wire loads). No layout exists yet, so no figure
-comes from an extracted core and none from the model. Rows that are not met
-stand in `signoff/pending` with their figures.
+The table gives the typical figures and the range over the five corners of
+the sign-off run (`signoff run signoff/okelo_pulse.toml`, run by `.ci/run` on
+a clean clone of the commit before the pending list was last updated).
+input_mirror and charge_integrator are simulated from Magic's extraction of
+their layout, and the other blocks from their schematics with junction areas
+and estimated wire loads; signoff labels such rows "on the schematic"
+because not every block is drawn. No figure comes from the model, which is
+not built yet. Rows that are not met stand in `signoff/pending` with their
+figures.
 
-| Row | Limit | tt (schematic) | Worst corner (schematic) | State |
+| Row | Limit | tt | Range over the corners | State |
 |---|---|---|---|---|
-| Whole chain, six bursts, 2 ns arrival jitter | 6 | 5 | 2 at ss_cold, 3 at ff_cold | open |
-| Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.784 | 2.8e-05 at ss_cold, 0.937 at ff_cold | open |
-| Charge gain, bright | 39.95 to 54.05 uV/fC | 44.4 | 0.064 at ss_cold, 37.5 at ss_hot | open |
-| Gain, ten mismatch samples | as above | 0.752 to 0.830 mV/fC, 42.3 to 45.8 uV/fC | | met |
-| INL, sensitive / bright | 2% of 1 V | 0.67% / 1.09% | no value at ss_cold, ss_hot, ff_hot | open |
-| Held peak error | 20 mV | 6.9 mV | 12.7 mV at ss_cold | met |
-| Held peak, ten mismatch samples | 20 mV | up to 10.5 mV | | met |
-| Droop in 1 us at 125 C | 5 mV | 0.18 mV | 0.23 mV at ff_cold | met |
-| Hit delay at 20 mV overdrive | 10 ns | 3.2 ns | 3.6 ns at ss_cold | met |
-| Hit offset sigma, 30 samples | 5 mV | 3.5 mV | | met |
-| Integrator margin, sensitive / bright | 55 deg | 84 / 68 deg | no value at ss_cold | open |
-| Anode loop margin, worst of 0, 60 uA, 1 mA | 45 deg | 58.8 deg | 54.7 deg at ff_hot | met |
-| Peak detector margin | 45 deg | 59.7 deg | 48.1 deg at ff_hot | met |
-| Baseline holder margin | 45 deg | 56.2 deg | no value at ss_cold | open |
-| Integrator 100 ns after reset, sensitive / bright | 10 mV | 93.9 / 35.8 mV | 300 / 320 mV at ss_cold | open |
-| PEAK 100 ns after reset, sensitive / bright | 10 mV | 84.6 / 17.4 mV | 793 mV at ss_cold | open |
-| Power, idle | 1.1 mW | 0.354 mW | | met |
-| Noise charge, stretch | 3 fC rms | 5.4 fC | | missed, gates nothing |
+| Whole chain, six bursts, 2 ns arrival jitter | 6 | 6 | 2 (ss_hot) to 6 | open at ss_hot, ss_cold |
+| Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.751 | 0.669 (ss_hot) to 0.839 (ff_cold) | met |
+| Charge gain, bright | 39.95 to 54.05 uV/fC | 46.6 | 40.4 (ss_hot) to 53.4 (ff_cold) | met |
+| Gain, ten mismatch samples | as above | 0.724 to 0.788 mV/fC, 45.1 to 47.4 uV/fC | | met |
+| INL, sensitive / bright | 2% of 1 V | no value | 1.2 to 1.9% / 0.3 to 1.2% | open (ngspice error at tt) |
+| Held peak error | 20 mV | 6.8 mV | 2.0 to 12.3 mV | met |
+| Held peak, ten mismatch samples | 20 mV | up to 13.1 mV | | met |
+| Droop in 1 us at 125 C | 5 mV | | 0.40 to 0.49 mV | met |
+| Hit delay at 20 mV overdrive | 10 ns | 3.2 ns | 2.9 to 3.6 ns | met |
+| Hit offset sigma, 30 samples | 5 mV | 3.2 mV | | met |
+| Integrator margin, sensitive / bright | 55 deg | 85 / 66 deg | 84 to 87 / 63 to 69 deg | met |
+| Anode loop margin, seven points | 45 deg | 88.0 deg | 87.8 to 88.0 deg | met |
+| Peak detector margin | 45 deg | 59.0 deg | 47.0 (ff_hot) to 70.5 deg | met |
+| Baseline holder margin | 45 deg | 68.3 deg | 65.1 to 72.3 deg | met |
+| Integrator 100 ns after reset, sensitive / bright | 10 mV | 31.7 / 9.3 mV | 13 to 65 / 5.6 to 114 mV | open |
+| PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.9 / 1.0 mV | 1.5 to 19 / 1.0 to 583 mV | open |
+| Power, idle | 1.1 mW | 0.494 mW | | met |
+| Noise charge, stretch | 3 fC rms | 40 fC | 31 to 48 fC | missed, gates nothing |
 
-The reset rows are read with RST 0.1 us after a full-scale pulse. With RST
-2 us after the pulse the integrator reads 2 mV (sensitive) and 0.3 mV
-(bright) at tt, so the shunt taps clear the line. The early reset fails
-because the anode loop is still returning charge, which is described in
-`doc/design_notes.rst` (note 13) with the other failures met so far.
+The project's own rows and figures of the same run are below. ANODE is back
+within 2.1 to 2.8 mV of rest (sensitive) and 2.7 to 8.4 mV (bright) at the
+release of a reset 150 ns after a full-scale pulse, at every corner.
 
-The idle power of 0.354 mW is under the 0.54 mW budget, because the anode
-loop's error amplifier had to be cut to 1.5 uA for stability at idle.
+| Own row | Limit | tt | Range over the corners | State |
+|---|---|---|---|---|
+| Two-cell burst 2 us after EN rises | 2 | 2 | 0 (ss_cold) to 2 | open |
+| QOUT's rest after wake-up, sensitive / bright | 10 mV | 42 / 2.3 mV | 20 to 1022 / 1.1 to 204 mV | open |
+| One cell 500 ns after three times full scale and a reset | 2 | 2 | 0 (ss_cold) to 2 | open |
+| Holder offset, three sigma of 30 samples | 5 mV | no value (one sample) | | open |
+| Gain budget closure, sensitive / bright | 3% | 4.5 / 0.25% | 3.8 to 4.8 / 0.05 to 0.53% | open / met |
+
+The standing current that the anode's recovery needs (28 uA) raises the
+idle power to 0.49 mW and gives way on the noise stretch row, which gates
+nothing. The reset rows and the slow-corner chain bursts share one open
+fault: after a reset's release about 2 fC still reaches SUM, and QOUT then
+relaxes through the shunt for about 2 us. The failures met so far are in
+`doc/design_notes.rst`, and the review of each change in
+`doc/design_review.rst`. `doc/crossings.rst` and `doc/startup.rst` hold the
+records made outside CI.
 
 ![Chain at tt](doc/chain_tt.png)
 
 The figure shows the chain bench at tt: one, two and four cells in each
-range, each followed by RST (`signoff sim signoff/okelo_pulse.toml chain
---corner tt`, schematic, drawn by `doc/plots.py`).
+range with 2 ns arrival jitter, each followed by RST (drawn by `doc/plots.py`
+from the same run's chain folder, extracted core).
+
+![Drawn integrator](doc/layout_charge_integrator.png)
+![Drawn input mirror](doc/layout_input_mirror.png)
 
 ## 3. Use
 
