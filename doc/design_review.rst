@@ -347,4 +347,4 @@ reported seven faults. The table gives each with what was done.
      - minor
      - Accepted: the stretch row gates nothing, and the reset rows need the
        idle gm.
-     - noise bench: 40 fC at tt and 31 to 48 fC over the corners, against the review's 10 fC hand estimate.
+     - noise bench: 31 to 48 fC at four corners (no value at tt, design note 24), against the review's 10 fC hand estimate.

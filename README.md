@@ -90,7 +90,7 @@ figures.
 | Integrator 100 ns after reset, sensitive / bright | 10 mV | 31.7 / 9.3 mV | 13 to 65 / 5.6 to 114 mV | open |
 | PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.9 / 1.0 mV | 1.5 to 19 / 1.0 to 583 mV | open |
 | Power, idle | 1.1 mW | 0.494 mW | | met |
-| Noise charge, stretch | 3 fC rms | 40 fC | 31 to 48 fC | missed, gates nothing |
+| Noise charge, stretch | 3 fC rms | no value (ngspice error) | 31 to 48 fC | missed, gates nothing |
 
 The project's own rows and figures of the same run are below. ANODE is back
 within 2.1 to 2.8 mV of rest (sensitive) and 2.7 to 8.4 mV (bright) at the
