@@ -2,18 +2,17 @@
 * frontend.spice : front end with its bench sources and loads
 * ---------------------------------------------------------------------------
 * IBIAS, VTH and the static pins come through real source impedances, and the
-* outputs carry the loads of the next stage. RSTD and END drive RST and EN
-* through 1 kOhm.
+* outputs carry the loads of the next stage. RSTD, END and RNGD drive RST, EN
+* and RANGE through 1 kOhm.
 
-.subckt frontend_switched ANODE RSTD END QOUT PEAK HIT VDD params: range=0 vth=0.04
+.subckt frontend_switched ANODE RSTD END RNGD QOUT PEAK HIT VDD params: vth=0.04
 ibias  VDD   ibias 5u
 rbias  ibias 0     10meg
 cbias  ibias 0     1p
 vthr   vthd  0     {vth}
 rthr   vthd  vth   10k
 cthr   vth   0     1p
-vrange rngd  0     {range*vdd}
-rrange rngd  rng   1k
+rrange RNGD  rng   1k
 ren    END   en    1k
 rrst   RSTD  rst   1k
 xdut   ANODE ibias vth rng en rst QOUT PEAK HIT VDD 0 okelo_pulse
@@ -25,5 +24,6 @@ chit   HIT   0     20f
 * enabled throughout
 .subckt frontend ANODE RSTD QOUT PEAK HIT VDD params: range=0 vth=0.04
 ven    end   0     {vdd}
-xfe    ANODE RSTD  end QOUT PEAK HIT VDD frontend_switched range={range} vth={vth}
+vrange rngd  0     {range*vdd}
+xfe    ANODE RSTD  end rngd QOUT PEAK HIT VDD frontend_switched vth={vth}
 .ends frontend

@@ -118,7 +118,9 @@ xsb    k      ab     sipm   t1=100n t2=106n mult=16
 vamb   ab     anb    0
 xfb    anb    rstd   qoutb  peakb  hitb   vdd    frontend range=1
 
-.tran 1n 700n
+.control
+set num_threads=1
+tran 1n 700n
 
 * ---------------------------------------------------------------------------
 * Measures
@@ -128,59 +130,70 @@ xfb    anb    rstd   qoutb  peakb  hitb   vdd    frontend range=1
 * The step is read 70 to 130 ns after the pulse starts, once the OTA has
 * settled and before the shunt line, whose own capacitance delays it, draws
 * charge.
-.meas tran base_rs  avg   v(qirs)   from=60n  to=95n
-.meas tran step_rs  avg   v(qirs)   from=170n to=230n
-.meas tran q_rs     integ i(virs)   from=95n  to=230n
-.meas tran base_rb  avg   v(qirb)   from=60n  to=95n
-.meas tran step_rb  avg   v(qirb)   from=170n to=230n
-.meas tran q_rb     integ i(virb)   from=95n  to=230n
-.meas tran cf_sensitive_ff param='q_rs/(step_rs - base_rs)*1e15'
-.meas tran cf_bright_ff    param='q_rb/(step_rb - base_rb)*1e15'
+meas tran base_rs  avg   v(qirs)   from=60n  to=95n
+meas tran step_rs  avg   v(qirs)   from=170n to=230n
+meas tran q_rs     integ i(virs)   from=95n  to=230n
+meas tran base_rb  avg   v(qirb)   from=60n  to=95n
+meas tran step_rb  avg   v(qirb)   from=170n to=230n
+meas tran q_rb     integ i(virb)   from=95n  to=230n
+let cf_sensitive_ff = q_rs/(step_rs - base_rs)*1e15
+let cf_bright_ff = q_rb/(step_rb - base_rb)*1e15
 
 * ballistic loss
-.meas tran base_es  avg   v(qies)   from=60n  to=95n
-.meas tran peak_es  max   v(qies)   from=95n  to=700n
-.meas tran q_es     integ i(vies)   from=95n  to=700n
-.meas tran base_eb  avg   v(qieb)   from=60n  to=95n
-.meas tran peak_eb  max   v(qieb)   from=95n  to=700n
-.meas tran q_eb     integ i(vieb)   from=95n  to=700n
-.meas tran ballistic_sensitive_pct param='100*(1 - (peak_es - base_es)/q_es*cf_sensitive_ff*1e-15)'
-.meas tran ballistic_bright_pct    param='100*(1 - (peak_eb - base_eb)/q_eb*cf_bright_ff*1e-15)'
+meas tran base_es  avg   v(qies)   from=60n  to=95n
+meas tran peak_es  max   v(qies)   from=95n  to=700n
+meas tran q_es     integ i(vies)   from=95n  to=700n
+meas tran base_eb  avg   v(qieb)   from=60n  to=95n
+meas tran peak_eb  max   v(qieb)   from=95n  to=700n
+meas tran q_eb     integ i(vieb)   from=95n  to=700n
+let ballistic_sensitive_pct = 100*(1 - (peak_es - base_es)/q_es*cf_sensitive_ff*1e-15)
+let ballistic_bright_pct = 100*(1 - (peak_eb - base_eb)/q_eb*cf_bright_ff*1e-15)
 
 * slow copy ratio
 * Read 100 to 150 ns after the step, once the copy's cascode has settled and
 * while the servo still leaves the anode near its signal level.
-.meas tran idle_ms  avg   i(v.xms.vprobe) from=60n  to=95n
-.meas tran held_ms  avg   i(v.xms.vprobe) from=200n to=250n
-.meas tran idle_mb  avg   i(v.xmb.vprobe) from=60n  to=95n
-.meas tran held_mb  avg   i(v.xmb.vprobe) from=200n to=250n
-.meas tran ratio_sensitive param='16*(held_ms - idle_ms)/step_sensitive'
-.meas tran ratio_bright    param='16*(held_mb - idle_mb)/step_bright'
+meas tran idle_ms  avg   i(v.xms.vprobe) from=60n  to=95n
+meas tran held_ms  avg   i(v.xms.vprobe) from=200n to=250n
+meas tran idle_mb  avg   i(v.xmb.vprobe) from=60n  to=95n
+meas tran held_mb  avg   i(v.xmb.vprobe) from=200n to=250n
+* the steps of ims and imb (step_sensitive and step_bright above)
+let step_s = 15e-6
+let step_b = 250e-6
+let ratio_sensitive = 16*(held_ms - idle_ms)/step_s
+let ratio_bright = 16*(held_mb - idle_mb)/step_b
 
 * anode loop loss, beyond the copy's ratio
-.meas tran base_s   avg   v(qouts)  from=60n  to=95n
-.meas tran top_s    max   v(qouts)  from=95n  to=700n
-.meas tran q_s      integ i(vams)   from=95n  to=700n
-.meas tran idle_ss  avg   i(v.xfs.xfe.xdut.vslow) from=60n to=95n
-.meas tran slow_s   integ i(v.xfs.xfe.xdut.vslow) from=95n to=700n
-.meas tran base_b   avg   v(qoutb)  from=60n  to=95n
-.meas tran top_b    max   v(qoutb)  from=95n  to=700n
-.meas tran q_b      integ i(vamb)   from=95n  to=700n
-.meas tran idle_sb  avg   i(v.xfb.xfe.xdut.vslow) from=60n to=95n
-.meas tran slow_b   integ i(v.xfb.xfe.xdut.vslow) from=95n to=700n
-.meas tran anode_loss_sensitive_pct param='100*(1 - 16*(slow_s - idle_ss*605e-9)/(q_s*ratio_sensitive))'
-.meas tran anode_loss_bright_pct    param='100*(1 - 16*(slow_b - idle_sb*605e-9)/(q_b*ratio_bright))'
+* The slow copy's charge counts up to QOUT's peak, which is where the gain is
+* read: a tail that reaches SUM after the peak cannot lower it (design notes,
+* Gain budget). The SiPM charge is the whole burst's, as in the gain bench.
+meas tran base_s   avg   v(qouts)  from=60n  to=95n
+meas tran top_s    max   v(qouts)  from=95n  to=700n
+meas tran tpk_s    max_at v(qouts) from=95n  to=700n
+meas tran q_s      integ i(vams)   from=95n  to=700n
+meas tran idle_ss  avg   i(v.xfs.xfe.xdut.vslow) from=60n to=95n
+meas tran slow_s   integ i(v.xfs.xfe.xdut.vslow) from=95n to=$&tpk_s
+meas tran base_b   avg   v(qoutb)  from=60n  to=95n
+meas tran top_b    max   v(qoutb)  from=95n  to=700n
+meas tran tpk_b    max_at v(qoutb) from=95n  to=700n
+meas tran q_b      integ i(vamb)   from=95n  to=700n
+meas tran idle_sb  avg   i(v.xfb.xfe.xdut.vslow) from=60n to=95n
+meas tran slow_b   integ i(v.xfb.xfe.xdut.vslow) from=95n to=$&tpk_b
+let anode_loss_sensitive_pct = 100*(1 - 16*(slow_s - idle_ss*(tpk_s - 95e-9))/(q_s*ratio_sensitive))
+let anode_loss_bright_pct = 100*(1 - 16*(slow_b - idle_sb*(tpk_b - 95e-9))/(q_b*ratio_bright))
 
 * predicted and measured gain
-.meas tran predicted_sensitive_mv_per_fc param='ratio_sensitive/16*(1 - anode_loss_sensitive_pct/100)*(1 - ballistic_sensitive_pct/100)/cf_sensitive_ff*1e3'
-.meas tran predicted_bright_uv_per_fc    param='ratio_bright/16*(1 - anode_loss_bright_pct/100)*(1 - ballistic_bright_pct/100)/cf_bright_ff*1e6'
-.meas tran measured_sensitive_mv_per_fc  param='(top_s - base_s)/q_s*1e-12'
-.meas tran measured_bright_uv_per_fc     param='(top_b - base_b)/q_b*1e-9'
-.meas tran closure_sensitive_pct param='100*abs(predicted_sensitive_mv_per_fc/measured_sensitive_mv_per_fc - 1)'
-.meas tran closure_bright_pct    param='100*abs(predicted_bright_uv_per_fc/measured_bright_uv_per_fc - 1)'
+let predicted_sensitive_mv_per_fc = ratio_sensitive/16*(1 - anode_loss_sensitive_pct/100)*(1 - ballistic_sensitive_pct/100)/cf_sensitive_ff*1e3
+let predicted_bright_uv_per_fc = ratio_bright/16*(1 - anode_loss_bright_pct/100)*(1 - ballistic_bright_pct/100)/cf_bright_ff*1e6
+let measured_sensitive_mv_per_fc = (top_s - base_s)/q_s*1e-12
+let measured_bright_uv_per_fc = (top_b - base_b)/q_b*1e-9
+let closure_sensitive_pct = 100*abs(predicted_sensitive_mv_per_fc/measured_sensitive_mv_per_fc - 1)
+let closure_bright_pct = 100*abs(predicted_bright_uv_per_fc/measured_bright_uv_per_fc - 1)
 
-.control
-set num_threads=1
+print cf_sensitive_ff cf_bright_ff ballistic_sensitive_pct ballistic_bright_pct
+print ratio_sensitive ratio_bright anode_loss_sensitive_pct anode_loss_bright_pct
+print predicted_sensitive_mv_per_fc measured_sensitive_mv_per_fc closure_sensitive_pct
+print predicted_bright_uv_per_fc measured_bright_uv_per_fc closure_bright_pct
+
 .endc
 
 .end

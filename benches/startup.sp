@@ -13,17 +13,20 @@ vcath k     0    23.4
 vrst  rstd  0    0
 
 * EN comes from VDD through the wrapper's 1 kOhm and rises with it. RANGE
-* comes from the wrapper's own source and stands at the corner's supply.
+* stands at the corner's supply from the start, as it did when it came from
+* the wrapper's own source.
+vrngs rngs  0    0
+vrngb rngb  0    {vdd}
 
 * sensitive range, no photon in the run
 xss   k     as   sipm
 vams  as    ans  0
-xfs   ans   rstd vdd qouts peaks hits vdd frontend_switched range=0
+xfs   ans   rstd vdd rngs qouts peaks hits vdd frontend_switched
 
 * bright range
 xsb   k     ab   sipm mult=16
 vamb  ab    anb  0
-xfb   anb   rstd vdd qoutb peakb hitb vdd frontend_switched range=1
+xfb   anb   rstd vdd rngb qoutb peakb hitb vdd frontend_switched
 
 .control
 set num_threads=1

@@ -11,17 +11,19 @@ vcath k     0    23.4
 
 * EN low from 0.2 to 1.2 us, burst 2 us after EN rises, reset 0.5 us later
 ven   end   0    pwl(0 {vdd} 200n {vdd} 201n 0 1200n 0 1201n {vdd})
+vrngs rngs  0    0
+vrngb rngb  0    {vdd}
 vrst  rstd  0    pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0 3700n 0 3701n {vdd} 3751n {vdd} 3752n 0)
 
 * sensitive range
 xss   k     as   sipm t1=3200n t2=3206n
 vams  as    ans  0
-xfs   ans   rstd end qouts peaks hits vdd frontend_switched range=0
+xfs   ans   rstd end rngs qouts peaks hits vdd frontend_switched
 
 * bright range, 16 cells to each modelled one
 xsb   k     ab   sipm t1=3200n t2=3206n mult=16
 vamb  ab    anb  0
-xfb   anb   rstd end qoutb peakb hitb vdd frontend_switched range=1
+xfb   anb   rstd end rngb qoutb peakb hitb vdd frontend_switched
 
 .control
 set num_threads=1

@@ -19,9 +19,13 @@ xcbh  VDD   VBH   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=20   l=10   ad=5.8  as
 * in one block is absorbed by the line's own capacitor. Each has a diode of
 * its own, so that recharging a line on wake-up never disturbs VBH, and a
 * pass switch opens the resistor before the line is pulled to its rail.
+* The pass switches are transmission gates: a lone PMOS passing VBP (0.72 V
+* at ss_cold) was barely on with its gate at VSS, and VBP was still 170 mV
+* high 1.8 us after EN rose.
 xmp4  VBND  VBH   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 5 uA
 xmn4  VBND  VBND  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ same density as xmn0
 xmsn  VBND  ENI   VBNF VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass
+xmsm  VBND  ENB   VBNF VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass, PMOS half
 xrbn  VBNF  VBN   VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=7.5                                   $ 50 kOhm, 0.1 us to wake
 xcbn  VSS   VBN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=20   l=10   ad=5.8  as=5.8  pd=40.6 ps=40.6  $ 2 pF
 xmnd  VBN   ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ power down
@@ -29,6 +33,7 @@ xmnd  VBN   ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as
 xmn5  VBPD  IBIAS VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ copy of the 5 uA
 xmp5  VBPD  VBPD  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ same density as xmp1
 xmsp  VBPD  ENB   VBPF VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass
+xmsq  VBPD  ENI   VBPF VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass, NMOS half
 xrbp  VBPF  VBP   VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=7.5                                   $ 50 kOhm, 0.1 us to wake
 xcbp  VDD   VBP   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=20   l=10   ad=5.8  as=5.8  pd=40.6 ps=40.6  $ 2 pF
 xmpd  VBP   ENI   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ power down

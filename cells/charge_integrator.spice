@@ -46,6 +46,12 @@ xm10 plate   RNG     SUM    VSS sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.4
 xm11 plate   RNGB    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ only holds the plate at QOUT
 xm12 plate   RNG     QOUT   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long to limit leakage in the bright range
 
+* The bank is cleared on its own plates in a reset, so that its 1.3 pF does
+* not discharge through the small switch on SUM. At ss_cold that switch is
+* weak near mid-supply, and a bright full-scale reset left 114 mV.
+xm19 plate   RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ about 1 kOhm at ss_cold, 1.3 pF in 5 ns
+xm20 plate   RSTIB   QOUT   VDD sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ upper half of the swing
+
 * reset, a transmission gate with half-size dummies on SUM
 * At the start of a reset QOUT and SUM meet near 1.3 V, where the NMOS alone
 * is off at 1.62 V, and a bright reset then lasted longer than 50 ns.

@@ -25,11 +25,17 @@ xmi15   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=
 xmi16   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
 
 * slow copy, one unit of sixteen
-* The cascode is regulated by xmsb, which holds DS at the Vgs of an lvt
-* device at VAN's density, so the copy sees the anode's Vds.
+* The cascode's gate comes from a replica stack: xmsb at VAN's density under
+* a narrow xmsr, so that DS rests about 65 mV above VAN and falls to about
+* VAN where the copy carries the bright range's larger currents; at xmsc's own
+* density DS fell 100 mV below VAN at 250 uA and the copy lost 3 to 5% at the
+* hot corners. A cascode regulated through xmsb's 40 um2 gate on DS stored the
+* reset's swing of SUM on DS and gave it back to SUM after the release (design
+* notes, Slow cascode holding the reset).
 xms1    DS     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
 xmsc    SLOW   CGS    DS     VSS  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ slow cascode
-xmsb    CGS    DS     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ VAN density
+xmsr    CGS    CGS    DR     VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ seven times xmsc's idle density, DS about 65 mV above VAN
+xmsb    DR     DR     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ VAN density
 xmsp    CGS    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.25  l=2    ad=0.3625 as=0.3625 pd=3.08   ps=3.08  $ 1.25 uA
 
 * fast copy, x1 sensitive and x1/16 bright

@@ -363,6 +363,108 @@ On the extracted integrator, ngspice's first Newton solve of the operating
 point at tt sent one xhigh_po segment's body to about 1e155 V and printed an
 error before it went on to gmin stepping, which found the right point. The
 error voids the run, so the gain, chain, noise, integrator loop and several
-mismatch samples gave no value at tt. The configurations now set noopiter,
-so the operating point starts with gmin stepping. The gain bench's rest
+mismatch samples gave no value at tt. The configurations then set noopiter,
+so the operating point started with gmin stepping. The gain bench's rest
 level at tt moved by 0.07 mV.
+
+noopiter was not enough: the clean-clone sign-off run still lost the
+linearity and noise rows at tt, one holder-offset sample and one reset
+mismatch sample to the same error. The log of the linearity run at tt shows
+ngspice's dynamic gmin stepping failing at every one of the six operating
+points, and at the sixth it sent a body to 3.7e240 V before the true gmin
+stepping found the point. The configurations now also set gminsteps=0, so
+that ngspice goes straight to source stepping. A copy of that run with only
+this change found all six points with no error and gave 1.46% and 0.36%;
+its operating point matches the earlier one within reltol (VSUM 60 uV).
+
+25. Bias line slow to wake at ss_cold
+=====================================
+
+The wake bench failed at ss_cold: the one-cell bursts 2 us after EN rose
+gave no right charge, and QOUT's rest stood 1.02 V (sensitive) and 204 mV
+(bright) away from its level before EN fell. A copy of that run with the
+bias lines probed showed VBP still 219 mV above its rest 0.8 us after EN
+rose and 178 mV above it at 3 us, falling by about 40 mV a microsecond.
+VBP's pass switch was a lone PMOS with its gate at VSS, passing 0.72 V,
+which at ss_cold is about its threshold. With VBP high the SUM return
+sourced too little, SUM sank, QOUT rose above the freeze threshold once the
+wake reset ended, and the frozen holder could not bring it back. Both pass
+switches are now transmission gates. The wake bench at ss_cold then passed
+both bursts, with QOUT's rest within 31 mV (sensitive) and 0.7 mV (bright);
+the sensitive rest is the release step of note 26.
+
+26. Slow cascode holding the reset
+==================================
+
+reset_integrator_sensitive read 31.7 mV at tt with ANODE within 2.5 mV of
+rest at the release, and the late reset (2 us after the burst) only
+4.3 mV. A copy of the tt run with the bias lines and the slow copy probed
+showed QOUT rising by 40 mV within 20 ns of the release. Doubling the
+decoupling of VBP and VBN by 100 pF moved it only to 26 mV. The node that
+moved was DS, the slow copy's cascode source: the cascode was regulated by
+an lvt device whose 40 um2 gate sat on DS, and the reset's swing of SUM
+(SUM rose to 1.07 V 10 ns into the reset, when the switch met QOUT) threw DS
+46 mV down and left it 13 mV low at the release. DS then settled through
+the cascode, taking about 0.4 pF times 13 mV, some 5 fC, from SUM.
+
+The cascode's gate now comes from a replica stack (xmsr over xmsb as a
+diode at VAN's density), so DS carries no large gate and follows SUM's
+swing only through the cascode's output conductance, settling in about a
+nanosecond. The same run with the extracted mirror rewired that way gave
+7.1 mV sensitive and 9.0 mV bright at tt.
+
+27. Bank cleared through the switch on SUM
+==========================================
+
+reset_integrator_bright read 114 mV at ss_cold, and still did with the peak
+hold cleared to VSS (note 28). The bright feedback bank (1.33 pF) was
+cleared only through the reset switch between SUM and QOUT, which is a 0.84
+um transmission gate kept small for its charge on SUM in the sensitive
+range; at ss_cold both its halves are near threshold at mid-supply. A
+transmission gate across the bank's own plates (plate to QOUT, 4 um NMOS and
+8 um PMOS) now clears it; in the bright range the bank's plate meets SUM
+through the 5 um range switch, and in the sensitive range the plate stands
+at QOUT, so the new switch puts no charge on SUM there. A copy of the
+ss_cold reset run with the extracted integrator rewired that way (and the
+earlier slow cascode) gave 5.7 mV for the bright integrator and 2.4 mV for
+the bright held peak.
+
+28. Overload at ss_cold
+=======================
+
+After three times full scale at ss_cold the overload bench's one-cell
+bursts both failed (attempt 1). Probed, the OTA's first stage sat at the
+rail ('first' at 10 mV) for the first 20 ns of the 50 ns reset, and QOUT
+then slewed down at about 33 mV/ns, carrying the peak hold's 1.5 pF, which
+its reset switch hangs on QOUT. At the release QOUT stood at 0.58 V and SUM
+at 0.83 V; the OTA took QOUT below VSUM to pull SUM back, and QOUT rested
+0.3 V low for microseconds, while PEAK kept the level it had at the release.
+
+Attempt 2 cleared the peak hold to VSS instead of into QOUT. The overload
+run at ss_cold then passed both bursts (gain errors -11.5% and -13.2%), but
+the reset runs showed PEAK never returning to QOUT's rest: at rest the
+detector's NMOS input pair sees QOUT near 0.46 V, its tail source sits in
+triode about 7 mV above VSS, and the charger gives about 2 uA, so PEAK crept
+up over microseconds (0.10 V at 95 ns, 0.35 V at 350 ns at ff_hot). That
+leaves the held peak's rest undefined, and the change was not kept. The
+bank's own reset switch of note 27 was kept; with it and the peak hold
+cleared into QOUT the run at ss_cold still failed both bursts (held errors
++671 mV and +230 mV). The row stays listed. A detector whose input pair has
+headroom at the rest level, or a peak reset in two phases (to VSS, then to
+QOUT), would remove the hold from the OTA's load; neither is built.
+
+29. Holder input bypass not kept
+================================
+
+After a reset 150 ns after a full-scale burst, QOUT drifts down by about
+45 mV over the next microsecond at tt. The early reset reads near zero, the
+late one (2 us after the second burst) about -7 mV against the rest before
+the first burst. Part is the holder's offset: a reset sets QOUT equal to SUM
+(switch drop aside), while the rest level is SUM plus the holder's offset
+(7.5 mV at tt on the extracted core), which QOUT regains through the shunt
+over about 2 us. The rest is the anode loop's tail: ANODE is still 2.5 mV
+low 150 ns after the burst and recovers over microseconds, and the slow copy
+sinks a few nA less meanwhile. A transmission gate that tied the holder's
+SUM filter to its QOUT filter during the reset, so that both would start
+equal at the release, made both readings 4.4 mV more negative and was not
+kept.

@@ -310,6 +310,7 @@ INTEGRATOR_DEVICES = [
 ] + [
     (f"xd{k}", "nmos", 110.0 + 4 * k, "n", 0.42, 0.15, ["rstlate"], [f"tap{k}", f"tap{k}"], False) for k in range(1, 10)
 ] + [
+    ("xm19", "nmos", 148.8, "n", 4, 0.15, ["RSTI"], ["plate", "QOUT"], False),
     # holder mirror pair between dummies whose three terminals share a net
     ("xh5 xh6", "nmos", 152.0, "n", 8, 16, ["hleft"] * 3 + ["hturn"], ["hleft", "hleft", "VSS", "hturn", "hturn"], False),
     # holder NMOS units: dummy, xn1..xn8 | xn17 | xn9..xn16, dummy
@@ -327,6 +328,7 @@ INTEGRATOR_DEVICES = [
     ("xh7", "pmos", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
     ("xm17", "pmos", 111.0, "p", 0.84, 0.15, ["RSTIB"], ["QOUT", "SUM"], False),
     ("xm18", "pmos", 113.0, "p", 0.42, 0.15, ["RSTI"], ["SUM", "SUM"], False),
+    ("xm20", "pmos", 115.0, "p", 8, 0.15, ["RSTIB"], ["plate", "QOUT"], False),
     # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
     ("xh10", "holder", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
     ("xh1 xh2", "holder", 108.5, "p", 4, 8, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
@@ -481,7 +483,7 @@ UNUSED_PORTS = ["VBN", "RNGB", "ENI"]
 MIRROR_SPINES = [
     "GATE", "SENSE", "ANODE", "VSS", "SLOW", "VDD", "FAST", "VAN", "VBN", "VBP", "VBH",
     "RNG", "RNGB", "ENI", "ENB",
-    "DS", "DFA", "DFB", "CGS", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF"]
+    "DS", "DFA", "DFB", "CGS", "DR", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF"]
 
 MIRROR_SPINE_X = 62.0
 MIRROR_ROW_X = MIRROR_SPINE_X + len(MIRROR_SPINES) * SPINE + 2.0
@@ -507,8 +509,8 @@ P_GATE = {"q": "VBH", "f": "VBP", "d": "VDD"}
 # below and ends its ring past its last device
 MIRROR_ROWS = [
     ("nunits", 5.0, "n", ["VSS", "ANODE", "DFB", "DS", "DFA"], ["GATE", "VSS"], None),
-    ("nmos", None, "n", ["VSS", "DS", "SLOW", "CGS", "DFA", "FAST", "DFB", "VRF", "VCF", "VRG", "VCG", "MIR", "GATE"],
-     ["CGS", "DS", "VCF", "VCG", "VRF", "VRG", "RNG", "ENB", "MIR"], None),
+    ("nmos", None, "n", ["VSS", "DS", "SLOW", "CGS", "DR", "DFA", "FAST", "DFB", "VRF", "VCF", "VRG", "VCG", "MIR", "GATE"],
+     ["CGS", "DR", "VCF", "VCG", "VRF", "VRG", "RNG", "ENB", "MIR"], None),
     ("pmos", None, "p", ["VDD", "TAIL", "MIR", "GATE", "CGS", "VCF", "SW2", "VCG", "SWF"],
      ["VBP", "SENSE", "VAN", "MIR", "VBH", "RNG"], None),
     ("punits", None, "p", ["VDD", "ANODE", "FAST", "SWF", "SLOW"], ["VBP", "VBH", "VDD"], None),
@@ -520,9 +522,10 @@ MIRROR_DEVICES = [
     ("xmi xms1 xmfa1 xmfb", "nunits", None, "n", 4, 1,
      [N_GATE.get(unit, "GATE") for unit in N_UNITS for _ in range(2)],
      [net for unit in N_UNITS for net in ("VSS", N_DRAIN[unit])] + ["VSS"], False),
-    # slow cascode and its regulation
+    # slow cascode and its replica bias stack
     ("xmsc", "nmos", None, "n", 5, 0.5, ["CGS"] * 4, ["DS", "SLOW"] * 2 + ["DS"], True),
-    ("xmsb", "nmos", None, "n", 8, 1, ["DS"] * 5, ["VSS", "CGS"] * 3, True),
+    ("xmsr", "nmos", None, "n", 2, 0.5, ["CGS"], ["DR", "CGS"], True),
+    ("xmsb", "nmos", None, "n", 8, 1, ["DR"] * 5, ["VSS", "DR"] * 3, True),
     # fast cascodes and their bias diodes
     ("xmfca", "nmos", None, "n", 4, 0.5, ["VCF"], ["DFA", "FAST"], True),
     ("xmfcb", "nmos", None, "n", 7.5, 0.5, ["VCG"] * 8, ["DFB", "FAST"] * 4 + ["DFB"], True),
@@ -541,7 +544,7 @@ MIRROR_DEVICES = [
     ("xmat", "pmos", None, "p", 1.5, 2, ["VBH"], ["TAIL", "VDD"], True),
     ("xmaa xmab", "pmos", None, "p", 2, 1, ["MIR", "SENSE", "VAN", "VAN", "SENSE", "MIR"],
      ["MIR", "MIR", "TAIL", "GATE", "TAIL", "MIR", "MIR"], True),
-    # slow cascode regulation
+    # slow cascode bias
     ("xmsp", "pmos", None, "p", 1.25, 2, ["VBP"], ["CGS", "VDD"], True),
     # fast cascode bias
     ("xmbp1", "pmos", None, "p", 2, 2, ["VBP"], ["VCF", "VDD"], True),
