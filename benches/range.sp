@@ -15,8 +15,10 @@
 vsup  vdd   0    {vdd}
 vcath k     0    23.4
 
-* power-on reset, then the reset that carries the change
-vrst  rstd  0    pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+* power-on reset, the reset that carries the change, and the reset that
+* ends the burst
+vrst  rstd  0    pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0 500n 0 501n {vdd} 600n {vdd} 601n 0
++                    1900n 0 1901n {vdd} 1950n {vdd} 1951n 0)
 
 * bright to sensitive
 vrna  rnga  0    pwl(0 {vdd} 550n {vdd} 551n 0)
@@ -34,7 +36,7 @@ xfb   anb   rstd vdd rngb qoutb peakb hitb vdd frontend_switched
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 2000n
+tran 1n 2100n
 
 * rests before the change
 meas tran before_a avg v(qouta) from=400n  to=495n
@@ -56,7 +58,7 @@ let rest_bright_mv = 1e3*(early + late + abs(early - late))/2
 * HIT without light, from the power-on reset's end to the burst
 meas tran hit_a max v(hita) from=60n to=1495n
 meas tran hit_b max v(hitb) from=60n to=1495n
-let false_hits = (hit_a > 0.8) + (hit_b > 0.8)
+let false_hits = (hit_a gt 0.8) + (hit_b gt 0.8)
 
 print rest_sensitive_mv rest_bright_mv false_hits
 

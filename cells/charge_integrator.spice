@@ -27,7 +27,11 @@ xcx  first  drive  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xrg  drive  pbias  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=135.6
 
 * compensation
-xrz  first  zero   VSS sky130_fd_pr__res_high_po w=1 l=3
+* xrz was 3 um (about 1 kOhm): the reset, where the OTA follows with unity
+* feedback and slews 0.9 V, rang 70 mV below VSUM at ss_hot and SUM was
+* still 13 mV off at the release. 6 um moves the zero well into the left
+* half plane and takes 4 to 9 mV off QOUT's error 100 ns after a release.
+xrz  first  zero   VSS sky130_fd_pr__res_high_po w=1 l=6
 xcc  zero   QOUT   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ---------------------------------------------------------------------------

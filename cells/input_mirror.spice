@@ -105,7 +105,13 @@ xmq13   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=
 xmq14   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmq15   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmq16   ANODE  VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
-xmrs    SLOW   VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2.3  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 0.87 of a unit into SUM
+* The SUM return takes VBH, as the Iq units do, so that it follows Iq and not
+* VBP: a reset kicks VBP by about 1 mV through the integrator's tail, and on
+* VBP the return moved 10 nA, which at the sensitive range's 82 fF drifted
+* QOUT by 100 mV/us after every release. xmse turns it off with the copies.
+xmrs    SLOW   VBH    SRS    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2.3  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 0.87 of a unit into SUM
+xmse1   SRS    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58  $ power down, under 1 mV at 1.5 uA
+xmse2   SRS    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58  $ second finger
 xmrf1   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmrf2   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit
 xmrf3   FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ Iq unit

@@ -7,7 +7,14 @@
 * input pair and tail
 xm1   drive  QOUT   tail   VSS  sky130_fd_pr__nfet_01v8_lvt w=20  l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ weak inversion, low Vgs
 xm2   load   SENSE  tail   VSS  sky130_fd_pr__nfet_01v8_lvt w=20  l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ matches xm1
-xmt   tail   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=50  l=2    ad=14.5  as=14.5  pd=100.6 ps=100.6 $ 50 uA from VBN
+xmt   tail   vbk    VSS    VSS  sky130_fd_pr__nfet_01v8     w=50  l=2    ad=14.5  as=14.5  pd=100.6 ps=100.6 $ 50 uA from vbk
+
+* The tail has a bias line of its own. Its drain follows QOUT down by 0.9 V
+* in a reset and drops into triode, and on VBN that kicked the shared line by
+* 15 mV, which moved the integrator's output-stage bias for microseconds.
+xmkp  vbk    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=5   l=2    ad=1.45  as=1.45  pd=10.6  ps=10.6  $ 5 uA, as bias_gen's xmp5; off with VBP
+xmkn  vbk    vbk    VSS    VSS  sky130_fd_pr__nfet_01v8     w=5   l=2    ad=1.45  as=1.45  pd=10.6  ps=10.6  $ VBN's diode density
+xmkc  VSS    vbk    VSS    VSS  sky130_fd_pr__nfet_01v8     w=10  l=10   ad=2.9   as=2.9   pd=20.6  ps=20.6  $ about 1 pF, takes the tail's kick
 
 * active load
 xm3   load   load   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ wide, load sits near drive at rest

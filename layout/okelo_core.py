@@ -412,7 +412,7 @@ def draw_integrator(layout):
     top.channel("res", RES_Y - 3.0, RES_CHANNEL, -TRACK)
     resistor_ring = (ROW_X, 0.0, RES_X + len(RES_ARRAY) * RES_PITCH + 1.5, 71.0)
     draw_rows(top, INTEGRATOR_ROWS, INTEGRATOR_DEVICES, ROW_X, resistor_ring)
-    top.resistors(RES_Z_X, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 1.5), "res")
+    top.resistors(RES_Z_X, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 3.0), "res")
     top.resistors(RES_X, RES_Y, RES_PITCH, "xhigh", 0.35, RES_ARRAY, "res")
     top.ring(*resistor_ring, "p", "VSS", "res")
 
@@ -483,7 +483,7 @@ UNUSED_PORTS = ["VBN", "RNGB", "ENI"]
 MIRROR_SPINES = [
     "GATE", "SENSE", "ANODE", "VSS", "SLOW", "VDD", "FAST", "VAN", "VBN", "VBP", "VBH",
     "RNG", "RNGB", "ENI", "ENB",
-    "DS", "DFA", "DFB", "CGS", "DR", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF"]
+    "DS", "DFA", "DFB", "CGS", "DR", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF", "SRS"]
 
 MIRROR_SPINE_X = 62.0
 MIRROR_ROW_X = MIRROR_SPINE_X + len(MIRROR_SPINES) * SPINE + 2.0
@@ -511,9 +511,9 @@ MIRROR_ROWS = [
     ("nunits", 5.0, "n", ["VSS", "ANODE", "DFB", "DS", "DFA"], ["GATE", "VSS"], None),
     ("nmos", None, "n", ["VSS", "DS", "SLOW", "CGS", "DR", "DFA", "FAST", "DFB", "VRF", "VCF", "VRG", "VCG", "MIR", "GATE"],
      ["CGS", "DR", "VCF", "VCG", "VRF", "VRG", "RNG", "ENB", "MIR"], None),
-    ("pmos", None, "p", ["VDD", "TAIL", "MIR", "GATE", "CGS", "VCF", "SW2", "VCG", "SWF"],
-     ["VBP", "SENSE", "VAN", "MIR", "VBH", "RNG"], None),
-    ("punits", None, "p", ["VDD", "ANODE", "FAST", "SWF", "SLOW"], ["VBP", "VBH", "VDD"], None),
+    ("pmos", None, "p", ["VDD", "TAIL", "MIR", "GATE", "CGS", "VCF", "SW2", "VCG", "SWF", "SRS"],
+     ["VBP", "SENSE", "VAN", "MIR", "VBH", "RNG", "ENB"], None),
+    ("punits", None, "p", ["VDD", "ANODE", "FAST", "SWF", "SLOW", "SRS"], ["VBP", "VBH", "VDD"], None),
 ]
 
 # devices as for the integrator; an x of None places a device right of the one before
@@ -555,7 +555,10 @@ MIRROR_DEVICES = [
     # side would bring their gate contacts too close.
     ("xmsf", "pmos", None, "p", 2, 0.15, ["RNG"], ["VDD", "SWF"], False) for _ in range(4)
 ] + [
-    ("xmrs", "punits", None, "p", 1.5, 2.3, ["VBP"], ["VDD", "SLOW"], True) if unit == "s" else
+    # power-down switch of the slow return, two single fingers as xmsf
+    ("xmse", "pmos", None, "p", 2, 0.15, ["ENB"], ["VDD", "SRS"], False) for _ in range(2)
+] + [
+    ("xmrs", "punits", None, "p", 1.5, 2.3, ["VBH"], ["SRS", "SLOW"], True) if unit == "s" else
     ("xmq xmrf", "punits", None, "p", 1.5, 2, [P_GATE[unit]] * 2, P_PAIR[unit], True)
     for unit in P_UNITS
 ]
