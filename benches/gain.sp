@@ -30,7 +30,7 @@ xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 .meas tran sensitive_mv_per_fc param='(top_s - base_s)/q_s*1e-12'
 .meas tran bright_uv_per_fc    param='(top_b - base_b)/q_b*1e-9'
 
-.tran 1n 700n
+.tran 1n 700n 0 4n
 
 .control
 set num_threads=1

@@ -120,7 +120,7 @@ xfb    anb    rstd   qoutb  peakb  hitb   vdd    frontend range=1
 
 .control
 set num_threads=1
-tran 1n 700n
+tran 1n 700n 0 4n
 
 * ---------------------------------------------------------------------------
 * Measures

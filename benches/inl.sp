@@ -30,7 +30,7 @@ xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 set num_threads=1
 
 * small-signal gain
-tran 1n 400n
+tran 1n 400n 0 4n
 meas tran base_s avg v(qouts) from=60n to=95n
 meas tran top_s  max v(qouts) from=95n to=400n
 meas tran base_b avg v(qoutb) from=60n to=95n
@@ -48,7 +48,7 @@ foreach target 0.05 0.23 0.41 0.59 0.77 0.95
   let vov = 3*$target/(4*$cell_b)
   alterparam vov_b = $&vov
   reset
-  tran 1n 400n
+  tran 1n 400n 0 4n
   meas tran base_s avg v(qouts) from=60n to=95n
   meas tran top_s  max v(qouts) from=95n to=400n
   meas tran q_s    integ i(vams) from=95n to=400n

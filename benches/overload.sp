@@ -29,7 +29,7 @@ xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 1500n
+tran 1n 1500n 0 4n
 wrdata overload_sensitive.txt i(vams) v(qouts) v(peaks) v(hits) v(rstd)
 wrdata overload_bright.txt    i(vamb) v(qoutb) v(peakb) v(hitb) v(rstd)
 .endc

@@ -40,7 +40,7 @@ xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 set num_threads=1
 
 * one cell
-tran 1n 1800n
+tran 1n 1800n 0 4n
 meas tran one_base_s avg v(qouts) from=1000n to=1095n
 meas tran one_top_s  max v(qouts) from=1095n to=1800n
 meas tran one_base_b avg v(qoutb) from=1000n to=1095n
@@ -53,7 +53,7 @@ alterparam cells = 4
 reset
 
 * four cells at full scale
-tran 1n 4400n
+tran 1n 4400n 0 4n
 meas tran base_s1  avg v(qouts) from=1000n to=1095n
 meas tran top_s    max v(qouts) from=2095n to=4095n
 meas tran pbase_s1 avg v(peaks) from=1000n to=1095n

@@ -9,19 +9,21 @@
 vsup  vdd   0    {vdd}
 vcath k     0    23.4
 
-* EN low from 0.2 to 1.2 us, burst 2 us after EN rises, reset 0.5 us later
-ven   end   0    pwl(0 {vdd} 200n {vdd} 201n 0 1200n 0 1201n {vdd})
+* EN low from 1.2 to 2.2 us, burst 2 us after EN rises, reset 0.5 us later;
+* the rest before EN falls is read 1 us after the power-on reset, when QOUT
+* has settled from that reset's release
+ven   end   0    pwl(0 {vdd} 1200n {vdd} 1201n 0 2200n 0 2201n {vdd})
 vrngs rngs  0    0
 vrngb rngb  0    {vdd}
-vrst  rstd  0    pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0 3700n 0 3701n {vdd} 3751n {vdd} 3752n 0)
+vrst  rstd  0    pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0 4700n 0 4701n {vdd} 4751n {vdd} 4752n 0)
 
 * sensitive range
-xss   k     as   sipm t1=3200n t2=3206n
+xss   k     as   sipm t1=4200n t2=4206n
 vams  as    ans  0
 xfs   ans   rstd end rngs qouts peaks hits vdd frontend_switched
 
 * bright range, 16 cells to each modelled one
-xsb   k     ab   sipm t1=3200n t2=3206n mult=16
+xsb   k     ab   sipm t1=4200n t2=4206n mult=16
 vamb  ab    anb  0
 xfb   anb   rstd end rngb qoutb peakb hitb vdd frontend_switched
 
@@ -29,17 +31,17 @@ xfb   anb   rstd end rngb qoutb peakb hitb vdd frontend_switched
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 3900n
+tran 1n 4900n 0 4n
 
 * QOUT's rest before the burst against its rest before EN fell
-meas tran settled_s avg v(qouts) from=120n  to=195n
-meas tran woken_s   avg v(qouts) from=3100n to=3190n
-meas tran settled_b avg v(qoutb) from=120n  to=195n
-meas tran woken_b   avg v(qoutb) from=3100n to=3190n
-meas tran anode_s0  avg v(ans)   from=120n  to=195n
-meas tran anode_s1  avg v(ans)   from=3100n to=3190n
-meas tran anode_b0  avg v(anb)   from=120n  to=195n
-meas tran anode_b1  avg v(anb)   from=3100n to=3190n
+meas tran settled_s avg v(qouts) from=1100n to=1195n
+meas tran woken_s   avg v(qouts) from=4100n to=4190n
+meas tran settled_b avg v(qoutb) from=1100n to=1195n
+meas tran woken_b   avg v(qoutb) from=4100n to=4190n
+meas tran anode_s0  avg v(ans)   from=1100n to=1195n
+meas tran anode_s1  avg v(ans)   from=4100n to=4190n
+meas tran anode_b0  avg v(anb)   from=1100n to=1195n
+meas tran anode_b1  avg v(anb)   from=4100n to=4190n
 let rest_sensitive_mv = 1e3*abs(woken_s - settled_s)
 let rest_bright_mv = 1e3*abs(woken_b - settled_b)
 let anode_sensitive_mv = 1e3*abs(anode_s1 - anode_s0)

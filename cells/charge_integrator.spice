@@ -39,9 +39,11 @@ xcc  zero   QOUT   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * ---------------------------------------------------------------------------
 
 * fixed feedback unit
-* The extracted wiring from SUM to QOUT and to the bank adds about 10 fF, so
-* the drawn unit is 72 fF for 82 fF in all, a gain of 0.76 mV/fC at tt.
-xcf  SUM    QOUT   sky130_fd_pr__cap_mim_m3_1 w=5.86 l=5.86                $ 72 fF, with 10 fF of its wiring
+* The extracted wiring from SUM to QOUT and to the bank adds about 10 fF. The
+* drawn unit was 72 fF while the SUM return sat on VBP, whose kick during a
+* pulse added about 6% to the sensitive gain (design notes 30 and 35); with
+* the return on VBH it is 66 fF, which centres the gain over the corners.
+xcf  SUM    QOUT   sky130_fd_pr__cap_mim_m3_1 w=5.61 l=5.61                $ 66 fF, with 10 fF of its wiring
 
 * bright range part, 1.14 pF, which with its wiring and the frame's edges
 * makes 1.33 pF in all

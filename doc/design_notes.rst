@@ -468,3 +468,84 @@ sinks a few nA less meanwhile. A transmission gate that tied the holder's
 SUM filter to its QOUT filter during the reset, so that both would start
 equal at the release, made both readings 4.4 mV more negative and was not
 kept.
+
+30. SUM return on a kicked bias line
+====================================
+
+With the settled rest of note 33, QOUT still drifted by 50 to 110 mV/us for
+about a microsecond after every release, even after the late reset, whose
+ANODE stood within 0.05 mV of rest. A copy of the tt reset run with 0 V
+sources in every branch that meets SUM (slow copy, SUM return, holder,
+shunt, holder filter, reset switches, feedback capacitor, bank switch)
+showed the SUM return (xmrs) sourcing 10 nA more after the late reset: its
+gate was VBP, which the integrator's 25 uA tail kicks by about 1 mV in every
+reset, and at the sensitive range's 82 fF each nA is 12 mV/us at QOUT. The
+branch currents had to be averaged over time: ngspice's trapezoidal rule
+made every capacitive branch alternate by tens of nA from one step to the
+next, which read point by point looked like a 25 nA leak through the off
+reset switch.
+
+The return now takes VBH, as the Iq units do, so that it follows Iq, and a
+PMOS switch on ENB (xmse, two 2 um fingers) turns it off with the copies,
+since VBH stays alive while disabled. In the same probed run the return
+then moved by 2 nA at the late reset, and QOUT 100 ns after it read within
+1 mV of its later level.
+
+31. Peak-hold tail kicking VBN
+==============================
+
+The probed runs of note 30 showed VBN 15 to 19 mV low after each reset and
+high after each burst, recovering over microseconds. The peak hold's 50 uA
+tail (w=50, l=2) hung on VBN: its drain follows QOUT down by 0.9 V in a
+reset and enters triode, and its gate charge went into VBN's 2 pF. VBN also
+biases the integrator's output stage (xm9 into the diode xm8), so 'pbias'
+moved by up to 19 mV at ss_hot and the OTA's output current with it. The
+tail now has a bias line of its own inside the peak hold (a 5 uA PMOS on
+VBP into a diode at VBN's density, with about 1 pF), which also turns off
+with VBP. In a copy of the ss_hot reset run VBN then stayed within 2.6 mV
+and 'pbias' within 6 mV. The held-peak reset rows were met at every corner
+in the next reset run (7.1 mV sensitive, 4.6 mV bright at ss_hot).
+
+32. Reset ringing at the slow corners
+=====================================
+
+At ss_hot, after note 31, QOUT still read 29 mV low 100 ns after the early
+reset. In a reset the OTA follows with unity feedback, slews QOUT and the
+peak hold's 1.5 pF down by 0.9 V, undershoots by 70 mV 35 ns into the reset
+and is still ringing at its end: SUM stood 13 mV above VSUM at the release,
+and QOUT, whose SUM charge is then fixed, moved by that step times
+(Cf + Csum)/Cf, about 2.7, as SUM returned. Copies of the ss_hot run with
+the compensation resistor xrz at half, once and twice its 3 um gave 38, 29
+and 20 mV at the early reading; xrz is now 6 um. The reset rows stay
+listed: the loop in reset is not settled within 50 ns at the slow corners,
+and the late reading stands 10 to 18 mV from rest at four corners (release
+step and holder offset, note 29). A reset in two phases, with QOUT first
+clamped near VSUM by a strong switch, or a peak hold cleared from its own
+buffer, would take the slew out of the OTA; neither is built.
+
+33. Reset bench read against an unsettled rest
+==============================================
+
+The reset bench read the rest 5 to 40 ns after the power-on reset, with the
+first burst at 100 ns; in that window QOUT moved by about 0.1 V/us (VBN and
+the output-stage bias recovering from the power-on reset, note 31). The
+bursts now come 1 us after the power-on reset and the rest is read over the
+last 95 ns before the first one. The run after notes 30 to 32
+(signoff sim of the reset bench at five corners, extracted mirror and
+integrator, schematic elsewhere) gave reset_integrator_sensitive 8.6 mV at
+tt and 18.4 mV at ss_hot (four corners outside 10 mV), and
+reset_integrator_bright 6.5 mV at tt and 12.5 mV at ff_hot.
+
+34. RANGE changed under a reset
+===============================
+
+The range bench (new) changes RANGE halfway through a 100 ns reset. Bright
+to sensitive raised HIT 30 ns after the release for 67 ns without light, and
+QOUT stood 28 mV above the settled sensitive rest 100 ns after the release
+(tt, attempt 1). In the bright range the 15 fast units' cascode is off
+(VCG pulled to VSS) and their returns are open; at the change the returns
+turn on at once, while VCG recharges through 2 uA into about 1.2 pF of
+diode and cascode gate, some 300 ns, so FAST sees the returns' 25 uA
+unbalanced and the shaper fires. A VCG held just below conduction in the
+bright range, or a HIT blanked until the fast path has settled, would
+remove it; neither is built, and the rows are listed.

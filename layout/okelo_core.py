@@ -357,7 +357,7 @@ RES_ARRAY = BIAS_R + XR12 + SHUNT + XR11
 # (both plates on QOUT), inside a frame of four plates that make xcb; xcx and
 # xcc below it.
 CF = 6.37                   # each dummy, and the array's pitch
-CF_UNIT = 5.86              # xcf, smaller than 85 fF by the wiring that adds to it
+CF_UNIT = 5.61              # xcf, 66 fF, with its wiring about 76 fF
 CF_GAP = 1.4                # between the array's units, and from the array to the frame
 FRAME = 4.97                # frame width: 2 t (4 h + 2 t - 2) = 23.88^2 with h the hole's half side
 MIM_X, MIM_Y = 19.0, 55.0   # centre of xcf
