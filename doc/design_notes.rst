@@ -534,7 +534,15 @@ last 95 ns before the first one. The run after notes 30 to 32
 (signoff sim of the reset bench at five corners, extracted mirror and
 integrator, schematic elsewhere) gave reset_integrator_sensitive 8.6 mV at
 tt and 18.4 mV at ss_hot (four corners outside 10 mV), and
-reset_integrator_bright 6.5 mV at tt and 12.5 mV at ff_hot.
+reset_integrator_bright 8.8 mV at tt and 12.5 mV at ff_hot.
+
+The other benches that read a rest or judge a first burst had the same
+fault and were moved with it: the wake bench read QOUT's rest before EN fell
+65 to 140 ns after the power-on reset, and now 1 us after it, with EN, the
+burst and its reset 1 us later; the chain's first burst came 45 ns after the
+power-on reset and now comes 545 ns after it, the others 500 ns later; the
+range bench reads its rests 1.35 us after the power-on reset instead of
+0.35 us.
 
 34. RANGE changed under a reset
 ===============================
@@ -549,3 +557,31 @@ diode and cascode gate, some 300 ns, so FAST sees the returns' 25 uA
 unbalanced and the shaper fires. A VCG held just below conduction in the
 bright range, or a HIT blanked until the fast path has settled, would
 remove it; neither is built, and the rows are listed.
+
+35. Sensitive gain carried by a bias-line kick
+==============================================
+
+The sign-off run after note 30 read the sensitive gain 6% lower at every
+corner (0.699 mV/fC at tt, 0.622 at ss_hot, below the window), with nothing
+changed in the integrator's gain path. A copy of the tt gain run with the
+SUM return put back on VBP gave 0.744 mV/fC, and with it on VBH 0.699. In
+the same run VBP rose by 2 mV during a two-cell burst and relaxed over a
+microsecond, while VBH moved by 0.05 mV: on VBP the return sourced tens of
+nA less during each pulse, which the integrator counted as signal. The
+feedback capacitors had been centred on a gain that held this error. The
+drawn feedback unit is now 66 fF (5.61 um square) instead of 72 fF, which
+gave 0.751 mV/fC at tt and 0.668 to 0.846 over the corners, and 46.5 uV/fC
+and 40.7 to 53.1 in the bright range (signoff sim of the gain bench at five
+corners, extracted mirror and integrator).
+
+36. Step cap on the long transients
+===================================
+
+The long benches (reset, inl, chain, wake, range, overload, gain and
+gain_budget) gave ngspice a print step of 1 ns and no maximum step, so the
+step was capped at 1 ns and a 4.4 us reset run took 4,400 steps even where
+nothing moved; the sign-off run took about 45 minutes of 8 cores. They now
+cap the step at 4 ns; the truncation-error control still takes small steps
+at every edge. A copy of the tt reset run took 211 s instead of 527 s, and
+its figures moved by 0.4 mV (integrator, sensitive: 8.95 against 8.56 mV),
+0.03 mV (integrator, bright) and 0.2 mV (held peak).
