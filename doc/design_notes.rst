@@ -286,20 +286,20 @@ The table gives the terms at each corner from
 ========================== ======= ======= ======= ======= =======
 Term                       tt      ss_cold ss_hot  ff_cold ff_hot
 ========================== ======= ======= ======= ======= =======
-Cf, sensitive (fF)         79.58   88.86   89.40   70.87   72.22
-Cf, bright (fF)            1301    1473    1475    1141    1146
-Ballistic, sensitive (%)   0.20    0.07    0.05    0.29    0.27
-Ballistic, bright (%)      0.03    0.01    0.01    0.05    0.04
-Ratio, sensitive           1.014   1.013   1.012   1.016   1.013
-Ratio, bright              0.991   0.992   0.982   0.995   0.982
-Anode loss, sensitive (%)  4.79    7.28    4.50    4.79    5.00
-Anode loss, bright (%)     1.05    1.07    1.69    1.20    2.17
-Predicted (mV/fC)          0.757   0.660   0.676   0.851   0.831
-Measured (mV/fC)           0.773   0.692   0.690   0.867   0.851
-Closure, sensitive (%)     2.06    4.57    2.05    1.92    2.42
-Predicted (uV/fC)          47.09   41.64   40.92   53.85   52.38
-Measured (uV/fC)           47.37   41.91   41.09   54.28   52.73
-Closure, bright (%)        0.58    0.64    0.42    0.80    0.65
+Cf, sensitive (fF)         82.08   91.94   92.52   72.85   74.23
+Cf, bright (fF)            1330    1505    1506    1168    1173
+Ballistic, sensitive (%)   0.30    0.16    0.09    0.38    0.42
+Ballistic, bright (%)      0.03    0.00    -0.03   0.05    0.05
+Ratio, sensitive           1.019   1.017   1.019   1.020   1.020
+Ratio, bright              0.989   0.990   0.979   0.993   0.979
+Anode loss, sensitive (%)  1.70    1.68    1.82    1.77    2.68
+Anode loss, bright (%)     -0.06   -0.05   -0.32   0.04    -0.10
+Predicted (mV/fC)          0.761   0.679   0.675   0.857   0.832
+Measured (mV/fC)           0.752   0.671   0.669   0.847   0.827
+Closure, sensitive (%)     1.18    1.07    0.96    1.18    0.67
+Predicted (uV/fC)          46.48   41.15   40.77   53.13   52.19
+Measured (uV/fC)           46.46   41.13   40.75   53.10   52.16
+Closure, bright (%)        0.05    0.05    0.05    0.05    0.05
 ========================== ======= ======= ======= ======= =======
 
 The circuit's share is the product r (1 - a)(1 - b), which is 1 for an ideal
@@ -312,23 +312,21 @@ percent of the nominal gain.
 =========================== ======= ======= ======= ======= =======
 Share (%)                   tt      ss_cold ss_hot  ff_cold ff_hot
 =========================== ======= ======= ======= ======= =======
-Circuit, sensitive          -3.6    -6.2    -3.4    -3.5    -4.0
-Circuit, bright             -2.0    -1.9    -3.5    -1.7    -4.0
-MIM against tt, sensitive   0       -10.4   -11.0   +12.3   +10.2
-MIM against tt, bright      0       -11.7   -11.8   +14.0   +13.6
+Circuit, sensitive          -0.1    -0.2    -0.1    -0.1    -1.2
+Circuit, bright             -1.1    -0.9    -1.7    -0.7    -2.1
+MIM against tt, sensitive   0       -10.7   -11.3   +12.7   +10.6
+MIM against tt, bright      0       -11.6   -11.7   +13.9   +13.4
 =========================== ======= ======= ======= ======= =======
 
-The sensitive prediction is low by 1.9 to 4.6%, and the closure row misses
-at ss_cold. At tt the cause is the window, not a block: the slow copy carries
-a tail of about -2 nA after the QOUT peak, while the anode settles back to
-VAN, and that charge enters a but cannot lower a peak already passed. A scratch
-deck at tt with the front end alone (schematic bias, extracted core) gives
-16 times the slow-copy charge against the SiPM charge of 0.996 up to the peak
-at 251 ns and 0.966 up to 700 ns. With both charges taken up to the peak, the
-sensitive prediction at tt would be within 0.4% of the measured gain. The
-bright anode loss was not split in the same way. The measured gains at tt
-equal the gain bench's (0.773 mV/fC and 47.37 uV/fC), so the probe in the
-slow copy's wire leaves the front end undisturbed.
+The tables are from the sign-off run of the README (section 2). The
+sensitive prediction lies within 0.67 to 1.18% of the measured gain and the
+bright one within 0.05%, so both closure rows are met. An earlier run of
+this bench, before the SUM return left VBP (design note 35), missed the
+sensitive closure by up to 4.6%: the return then took a kick from VBP
+during each pulse, which added to the front end's gain but to no block
+term. The measured gains at tt equal the gain bench's (0.752 mV/fC and
+46.46 uV/fC), so the probe in the slow copy's wire leaves the front end
+undisturbed.
 
 Shunt time constant
 ===================

@@ -177,56 +177,56 @@ a row says otherwise.
      - Standing current 28 uA, 7.2 pF from ANODE to the mirror's gate so the
        input device is a diode at signal frequencies, servo kept slow
        (design note 14).
-     - reset bench: ANODE within 2.1 to 2.8 mV (sensitive) and 2.7 to 8.4 mV (bright) of rest at the release at the five corners; the integrator rows still miss (31.7 mV sensitive at tt, 13 to 65 mV over the corners, pending) for a cause after the release.
+     - reset bench: ANODE within 2.3 to 2.7 mV (sensitive) and 2.6 to 8.4 mV (bright) of rest at the release at the five corners; the integrator rows still miss (9.6 mV sensitive at tt, 16.5 to 22.1 mV at the other corners; bright 12.6 mV at ff_hot), now from the reset's own settling (design notes 30 to 32), pending.
    * - 12
      - EN wake-up at tt: EN low clamps ANODE to VSS and collapses the bias,
        and a burst 1 us after EN rises gives no HIT.
      - critical
      - The anode loop, VAN, VSUM and the holder's bias stay on while
        disabled; the internal reset is held about 1 us after EN rises.
-     - wake bench (own rows): two-cell burst passes 2 us after EN rises at four corners, not at ss_cold; QOUT's rest misses in the sensitive range (42 mV at tt), pending.
+     - wake bench (own rows): the two-cell burst 2 us after EN rises passes at all five corners, and ANODE is within 0.7 mV of its rest; QOUT's sensitive rest misses (34 mV at tt, 69 mV at ff_cold), pending.
    * - 13
      - ss_cold start: benches without a power-on reset start with the freeze
        latch set, and QOUT rails at VDD.
      - critical
      - Stateless, time-limited freeze from a comparator (QOUT above VSUM);
        no .nodeset in any bench.
-     - no bench uses .nodeset; every row at ss_cold gives a value from the operating point (gain 0.745 mV/fC, integrator 86.7 / 67.6 degrees, holder 65.1 degrees in the run before the last).
+     - no bench uses .nodeset; every row at ss_cold gives a value from the operating point (gain 0.671 mV/fC, integrator 89.6 / 72.6 degrees, holder 64.8 degrees); the reset, wake, range and chain benches now read their rests and first bursts 0.5 to 1 us after the power-on reset (design note 33).
    * - 14
      - Gain spread over corners larger than the MIM alone explains.
      - major
      - Feedback capacitors set for the extracted wiring so that tt sits at
        0.76 mV/fC and 47 uV/fC; a gain budget from block runs is being
        built (pending).
-     - gain bench: 0.669 to 0.839 mV/fC and 40.4 to 53.4 uV/fC over the corners, all met; gain budget bench closes within 0.6% (bright) and 3.8 to 4.8% (sensitive, pending).
+     - gain bench: 0.669 to 0.847 mV/fC and 40.8 to 53.1 uV/fC over the corners, all met, after the feedback unit was recentred (design note 35); the gain budget closes within 0.05% (bright) and 0.67 to 1.18% (sensitive).
    * - 15
      - Held peak 37.9 mV at ff_hot, because the charger's dead zone grows
        with DIBL.
      - major
      - Wider load mirror, longer relay mirror, smaller sink and a 1.5 pF hold
        capacitor (design note 19).
-     - peak bench: 2.0 to 12.3 mV over the corners, up to 13.1 mV over ten samples.
+     - peak bench: 1.3 to 13.9 mV over the corners, up to 11.5 mV over ten samples.
    * - 16
      - No linearity value at ss_hot and ff_hot, 'timestep too small' at
        ss_cold.
      - major
      - The compression came from the old anode loop; the bench's scaling is
        unchanged.
-     - inl bench: 1.2 to 1.9% and 0.3 to 1.2% at four corners; no value at tt because ngspice stops on a resistor body (design note 24), pending.
+     - inl bench: 0.19 to 0.33% (sensitive) and 0.20 to 0.68% (bright) at all five corners, met.
    * - 17
      - The chain stops with 'timestep too small' at the first bright
        arrival with 2 ns rms jitter.
      - major
      - The SiPM model drew each arrival again at every use; it is now drawn
        once on the instance line (design note 20).
-     - chain bench with 2 ns jitter: runs to the end at every corner: 6 bursts at tt, ff_cold and ff_hot, 5 at ss_cold and 2 at ss_hot (pending).
+     - chain bench with 2 ns jitter: runs to the end at every corner: 6 bursts at four corners and 5 at ss_hot, where the bright four-cell burst reads -15.8% (pending).
    * - 18
      - input_loop checks only 4 pF, while the bright anode sees about 10 pF
        in the chain.
      - minor
      - input_loop runs each current with the chain's SiPM load and with a
        plain 4 pF.
-     - input_loop: worst of seven points 87.8 to 88.0 degrees over the corners.
+     - input_loop: worst of seven points 87.8 to 88.1 degrees over the corners.
 
 4. Findings on the revised plan
 ===============================
@@ -251,7 +251,7 @@ are below.
        is made first order at every current rather than of constant gain:
        its crossover still moves about ten times from idle to 1 mA (15 to
        158 MHz at tt), with 86 to 93 degrees.
-     - reset bench, ANODE at release: 2.1 to 2.8 mV (sensitive) and 2.7 to 8.4 mV (bright).
+     - reset bench, ANODE at release: 2.3 to 2.7 mV (sensitive) and 2.6 to 8.4 mV (bright).
    * - 20
      - The holder latch gives two DC solutions and a 1 kHz holder cannot
        settle inside a run.
@@ -267,20 +267,20 @@ are below.
      - The chain's first burst is 45 ns after the reset as before, with the
        integrator settled from the operating point; function_corners is
        carried with the gain rows.
-     - chain bench: 6 bursts at tt; the slow-corner misses are listed with the gain rows' analysis (pending).
+     - The chain's first burst now comes 545 ns after the power-on reset (design note 33). chain bench: 6 bursts at tt, ss_cold, ff_cold and ff_hot, 5 at ss_hot (pending).
    * - 22
      - A circuit fault in a drawn block no longer reaches the simulated
        netlist.
      - major
      - slow_copy_two_units patches the layout script and the schematic and
        rebuilds the GDS.
-     - fault run: caught by gain_bright_mismatch in the sign-off run, with the GDS rebuilt.
+     - fault run: caught by gain_bright in the sign-off run, with the GDS rebuilt.
    * - 23
      - Wake-up on a window around VAN has no workable threshold.
      - serious
      - The wake-up reset ends on an RC timer (sized for about 1 us at tt, longer at
        ss with res and cap high), and the anode loop never stops.
-     - wake bench: a burst 2 us after EN passes except at ss_cold (pending).
+     - wake bench: a burst 2 us after EN passes at all five corners.
 
 5. Review of the anode loop, wake-up and freeze
 ===============================================
@@ -321,13 +321,13 @@ reported seven faults. The table gives each with what was done.
      - critical
      - Clamps removed; the anode loop stays on while disabled, the gated
        lines have 50 kOhm filters.
-     - wake bench: passes at four corners, not at ss_cold (0 bursts, QOUT 1.02 V off its rest), pending.
+     - wake bench: passes at all five corners; QOUT's sensitive rest still misses (pending).
    * - R4
      - Reset rows at ss_cold: the bright reset leaves QOUT at 0.7 V at
        release and PEAK's NMOS reset does not conduct.
      - serious
      - PEAK reset is a transmission gate.
-     - reset bench: ss_cold bright integrator 457 mV before the integrator's reset became a transmission gate, 114 mV after, still pending; PEAK 583 mV there.
+     - reset bench at ss_cold: bright integrator 457 mV before the integrator's reset became a transmission gate, 114 mV after, 7.0 mV with the bank's own reset gate (design note 27); PEAK 1.4 mV there.
    * - R5
      - The reset bench's calibration asks for 4.2 V of overvoltage when the
        one-cell swing is small, and the SiPM model then latches.
@@ -339,12 +339,24 @@ reported seven faults. The table gives each with what was done.
      - RANGE changed from bright to sensitive under a 100 ns RST gives a HIT
        without light and a drifting baseline.
      - major
-     - Not built yet (pending, with the RANGE-under-RST bench).
-     - not run
+     - Not mended; the range bench now checks the case (design note 34).
+     - range bench at tt, ss_cold and ff_hot: the one-cell burst after the change passes both ways, but HIT rises without light and QOUT stands 21 to 50 mV off the sensitive rest after bright to sensitive (pending).
    * - R7
      - The larger standing current raises the noise of the stretch row from
        about 2 to 10 fC.
      - minor
      - Accepted: the stretch row gates nothing, and the reset rows need the
        idle gm.
-     - noise bench: 31 to 48 fC at four corners (no value at tt, design note 24), against the review's 10 fC hand estimate.
+     - noise bench: 28 to 47 fC over the five corners (37 fC at tt), against the review's 10 fC hand estimate.
+
+6. Block changes without an outside review
+==========================================
+
+The changes of design notes 24 to 36 (source-stepping operating point,
+transmission-gate pass switches, the slow cascode's replica bias, the bank's
+own reset gate, the SUM return on VBH with its power-down switch, the peak
+detector's own tail line, the larger compensation resistor, the recentred
+feedback unit, and the benches read from a settled circuit) stay inside the
+blocks and the benches and change no block, pin or budget of the plan. They
+were not given to an outside reviewer; each was checked only by the runs its
+design note names and by the sign-off run of the README.

@@ -18,9 +18,13 @@ millivolts of rest 150 ns after a full-scale pulse, and most of that current's
 copies are returned before they reach the integrator and the shaper. The
 fast copy is turned around by a PMOS mirror into a load resistor, shaped by a
 20 ns CR high-pass and compared with VTH. The slow copy, scaled 1/16, is
-integrated on a MIM feedback capacitor of 82 fF in all (1.33 pF in the bright
-range) with a 23 MOhm poly shunt and a baseline holder, and a peak detector
-holds the integrator's maximum until RST.
+integrated on a MIM feedback capacitor of about 76 fF in all (1.33 pF in the
+bright range) with a 23 MOhm poly shunt and a baseline holder, and a peak
+detector holds the integrator's maximum until RST. The slow copy's standing
+current is returned from a PMOS on VBH, the line of the standing current
+itself, so that the return follows it and takes no kick from the lines that
+the integrator and the peak detector disturb; the peak detector's 50 uA tail
+has a bias line of its own for the same reason.
 
 ```
  ANODE ─► input_mirror ──fast copy (x1, x1/16 bright)──► fast_shaper ──F──► hit_comparator ──► HIT
@@ -62,8 +66,9 @@ listed below.
 ## 2. Results
 
 The table gives the typical figures and the range over the five corners of
-the sign-off run (`signoff run signoff/okelo_pulse.toml`, run by `.ci/run` on
-a clean clone of the commit before the pending list was last updated).
+the sign-off run (`make signoff`, which runs `signoff run` on the three
+configurations in `signoff/`, at commit ab9ecbf, whose circuit and figures the later commits keep; the
+clean-clone run of `.ci/run` on the last commit gave the same figures).
 input_mirror and charge_integrator are simulated from Magic's extraction of
 their layout, and the other blocks from their schematics with junction areas
 and estimated wire loads; signoff labels such rows "on the schematic"
@@ -73,45 +78,52 @@ figures.
 
 | Row | Limit | tt | Range over the corners | State |
 |---|---|---|---|---|
-| Whole chain, six bursts, 2 ns arrival jitter | 6 | 6 | 2 (ss_hot) to 6 | open at ss_hot, ss_cold |
-| Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.751 | 0.669 (ss_hot) to 0.839 (ff_cold) | met |
-| Charge gain, bright | 39.95 to 54.05 uV/fC | 46.6 | 40.4 (ss_hot) to 53.4 (ff_cold) | met |
-| Gain, ten mismatch samples | as above | 0.724 to 0.788 mV/fC, 45.1 to 47.4 uV/fC | | met |
-| INL, sensitive / bright | 2% of 1 V | no value | 1.2 to 1.9% / 0.3 to 1.2% | open (ngspice error at tt) |
-| Held peak error | 20 mV | 6.8 mV | 2.0 to 12.3 mV | met |
-| Held peak, ten mismatch samples | 20 mV | up to 13.1 mV | | met |
-| Droop in 1 us at 125 C | 5 mV | | 0.40 to 0.49 mV | met |
+| Whole chain, six bursts, 2 ns arrival jitter | 6 | 6 | 5 (ss_hot) to 6 | open at ss_hot |
+| Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.752 | 0.669 (ss_hot) to 0.847 (ff_cold) | met |
+| Charge gain, bright | 39.95 to 54.05 uV/fC | 46.5 | 40.8 (ss_hot) to 53.1 (ff_cold) | met |
+| Gain, ten mismatch samples | as above | 0.723 to 0.780 mV/fC, 45.4 to 47.3 uV/fC | | met |
+| INL, sensitive / bright | 2% of 1 V | 0.25 / 0.25% | 0.19 to 0.33% / 0.20 to 0.68% | met |
+| Held peak error | 20 mV | 6.3 mV | 1.3 to 13.9 mV (ff_hot) | met |
+| Held peak, ten mismatch samples | 20 mV | up to 11.5 mV | | met |
+| Droop in 1 us at 125 C | 5 mV | 0.08 mV | 0.07 to 0.10 mV | met |
 | Hit delay at 20 mV overdrive | 10 ns | 3.2 ns | 2.9 to 3.6 ns | met |
-| Hit offset sigma, 30 samples | 5 mV | 3.2 mV | | met |
-| Integrator margin, sensitive / bright | 55 deg | 85 / 66 deg | 84 to 87 / 63 to 69 deg | met |
-| Anode loop margin, seven points | 45 deg | 88.0 deg | 87.8 to 88.0 deg | met |
-| Peak detector margin | 45 deg | 59.0 deg | 47.0 (ff_hot) to 70.5 deg | met |
-| Baseline holder margin | 45 deg | 68.3 deg | 65.1 to 72.3 deg | met |
-| Integrator 100 ns after reset, sensitive / bright | 10 mV | 31.7 / 9.3 mV | 13 to 65 / 5.6 to 114 mV | open |
-| PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.9 / 1.0 mV | 1.5 to 19 / 1.0 to 583 mV | open |
-| Power, idle | 1.1 mW | 0.494 mW | | met |
-| Noise charge, stretch | 3 fC rms | no value (ngspice error) | 31 to 48 fC | missed, gates nothing |
+| Hit offset sigma, 30 samples | 5 mV | 4.1 mV | | met |
+| Integrator margin, sensitive / bright | 55 deg | 87 / 71 deg | 86 to 90 / 68 to 74 deg | met |
+| Anode loop margin, seven points | 45 deg | 88.0 deg | 87.8 to 88.1 deg | met |
+| Peak detector margin | 45 deg | 59.0 deg | 47.1 (ff_hot) to 70.5 deg | met |
+| Baseline holder margin | 45 deg | 67.4 deg | 64.8 to 72.2 deg | met |
+| Integrator 100 ns after reset, sensitive / bright | 10 mV | 9.6 / 8.9 mV | 16.5 to 22.1 / 6.4 to 12.6 mV | open |
+| Same, sensitive, ten mismatch samples | 10 mV | 7.4 to 12.7 mV, no value for one sample | | open |
+| PEAK 100 ns after reset, sensitive / bright | 10 mV | 1.4 / 1.8 mV | 0.3 to 8.0 / 0.3 to 5.2 mV | met |
+| Power, idle | 1.1 mW | 0.503 mW | | met |
+| Noise charge, stretch | 3 fC rms | 37 fC | 28 to 47 fC | missed, gates nothing |
 
 The project's own rows and figures of the same run are below. ANODE is back
-within 2.1 to 2.8 mV of rest (sensitive) and 2.7 to 8.4 mV (bright) at the
-release of a reset 150 ns after a full-scale pulse, at every corner.
+within 2.3 to 2.7 mV of rest (sensitive) and 2.6 to 8.4 mV (bright) at the
+release of a reset 150 ns after a full-scale pulse, and within 0.7 mV of its
+rest before EN fell 1.9 us after EN rises, at every corner. The range rows
+run at tt, ss_cold and ff_hot.
 
 | Own row | Limit | tt | Range over the corners | State |
 |---|---|---|---|---|
-| Two-cell burst 2 us after EN rises | 2 | 2 | 0 (ss_cold) to 2 | open |
-| QOUT's rest after wake-up, sensitive / bright | 10 mV | 42 / 2.3 mV | 20 to 1022 / 1.1 to 204 mV | open |
+| Two-cell burst 2 us after EN rises | 2 | 2 | 2 | met |
+| QOUT's rest after wake-up, sensitive / bright | 10 mV | 34 / 0.9 mV | 0.9 to 69 (ff_cold) / 0.7 to 5.3 mV | open / met |
 | One cell 500 ns after three times full scale and a reset | 2 | 2 | 0 (ss_cold) to 2 | open |
-| Holder offset, three sigma of 30 samples | 5 mV | no value (one sample) | | open |
-| Gain budget closure, sensitive / bright | 3% | 4.5 / 0.25% | 3.8 to 4.8 / 0.05 to 0.53% | open / met |
+| One cell 900 ns after RANGE changed under a reset | 2 | 2 | 2 | met |
+| QOUT's rest after that change, to sensitive / to bright | 10 mV | 35 / 1.1 mV | 21 to 50 / 0.9 to 1.1 mV | open / met |
+| HIT without light across that change | 0 | 1 | 1 | open |
+| Holder offset, three sigma of 30 samples | 5 mV | 9.2 mV | | open |
+| Gain budget closure, sensitive / bright | 3% | 1.18 / 0.05% | 0.67 to 1.18 / 0.05% | met |
 
 The standing current that the anode's recovery needs (28 uA) raises the
-idle power to 0.49 mW and gives way on the noise stretch row, which gates
-nothing. The reset rows and the slow-corner chain bursts share one open
-fault: after a reset's release about 2 fC still reaches SUM, and QOUT then
-relaxes through the shunt for about 2 us. The failures met so far are in
-`doc/design_notes.rst`, and the review of each change in
-`doc/design_review.rst`. `doc/crossings.rst` and `doc/startup.rst` hold the
-records made outside CI.
+idle power to 0.50 mW and gives way on the noise stretch row, which gates
+nothing. The reset rows miss because the integrator's reset, in which the
+OTA follows with unity feedback and slews QOUT and the peak detector's hold
+down, is still ringing at the release at the slow corners, and because the
+level a reset leaves is 10 to 18 mV from the baseline holder's rest. The
+failures met so far are in `doc/design_notes.rst`, and the review of each
+change in `doc/design_review.rst`. `doc/crossings.rst` and
+`doc/startup.rst` hold the records made outside CI.
 
 ![Chain at tt](doc/chain_tt.png)
 
