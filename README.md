@@ -147,9 +147,11 @@ make test      # everything CI runs: Python packages, pytest, the SiPM check, th
 `make test` first installs the Python packages it uses (numpy, scipy, pytest
 and matplotlib, and the klayout module for the layout script) where they are
 missing. `.ci/run` installs any missing system tools and then calls
-`make test`. A whole sign-off run of the front end takes about 40 minutes on
-8 cores, more than the 30 minutes aimed at, because every transient runs on
-the extracted core.
+`make test`. On a clean clone with an empty HOME, `.ci/run` took 32.4
+minutes on 8 cores (230 CPU minutes, all three configurations), over the 30
+minutes aimed at, because every transient runs on the extracted core and the
+reset bench alone takes 15 runs; the benches start longest first and the long
+transients cap their step at 4 ns (design note 36).
 
 `make crossings JOBS=3` runs each block's shortest bench at the six corner
 crossings that CI leaves out (`signoff/crossings/okelo_pulse_crossings.toml`)
