@@ -18,8 +18,9 @@ millivolts of rest 150 ns after a full-scale pulse, and most of that current's
 copies are returned before they reach the integrator and the shaper. The
 fast copy is turned around by a PMOS mirror into a load resistor, shaped by a
 20 ns CR high-pass and compared with VTH. The slow copy, scaled 1/16, is
-integrated on a MIM feedback capacitor of about 76 fF in all (1.33 pF in the
-bright range) with a 23 MOhm poly shunt and a baseline holder, and a peak
+integrated on a MIM feedback capacitor of 66 fF drawn, 82 fF in effect at tt
+with its wiring (gain budget bench, extracted core; 1.33 pF in the bright
+range) with a 23 MOhm poly shunt and a baseline holder, and a peak
 detector holds the integrator's maximum until RST. The slow copy's standing
 current is returned from a PMOS on VBH, the line of the standing current
 itself, so that the return follows it and takes no kick from the lines that
