@@ -556,6 +556,15 @@ unbalanced and the shaper fires. A VCG held just below conduction in the
 bright range, or a HIT blanked until the fast path has settled, would
 remove it; neither is built, and the rows are listed.
 
+The sign-off run at commit ab9ecbf (make signoff, extracted mirror and
+integrator, schematic elsewhere) ran the range bench at all five corners
+before its rows were cut to tt, ss_cold and ff_hot to keep CI short. The
+one-cell burst after the change passed both ways at every corner; QOUT's
+rest after bright to sensitive read 35.0 mV at tt, 20.8 at ss_cold, 27.8 at
+ss_hot, 40.3 at ff_cold and 50.4 at ff_hot; after sensitive to bright it
+read 0.9 to 1.7 mV; and the change raised one HIT without light at every
+corner.
+
 35. Sensitive gain carried by a bias-line kick
 ==============================================
 
