@@ -148,8 +148,9 @@ make test      # everything CI runs: Python packages, pytest, the SiPM check, th
 `make test` first installs the Python packages it uses (numpy, scipy, pytest
 and matplotlib, and the klayout module for the layout script) where they are
 missing. `.ci/run` installs any missing system tools and then calls
-`make test`. On a clean clone with an empty HOME, `.ci/run` took 32.4
-minutes on 8 cores (230 CPU minutes, all three configurations), over the 30
+`make test`. On a clean clone with an empty HOME, `.ci/run` took 32.4 and
+33.8 minutes in two runs on 8 cores (230 and 243 CPU minutes, all three
+configurations), over the 30
 minutes aimed at, because every transient runs on the extracted core and the
 reset bench alone takes 15 runs; the benches start longest first and the long
 transients cap their step at 4 ns (design note 36).
