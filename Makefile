@@ -11,7 +11,7 @@ CROSSINGS := signoff/crossings/okelo_pulse_crossings.toml
 STARTUP   := signoff/startup/okelo_pulse_startup.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup chain sipm pytest gds signoff crossings startup pending test clean
+.PHONY: setup chain sipm pytest gds signoff crossings startup datasheet pending test clean
 
 # Python packages of the measurements, tests and layout script
 setup:
@@ -62,6 +62,13 @@ startup: gds
 	  nice $(SIGNOFF) run -j 1 $(STARTUP); status=$$?; \
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	  $(PYTHON) doc/startup.py $(STARTUP) doc/startup.rst "$(SIGNOFF) run -j 1 $(STARTUP)" $$commit
+
+# datasheet figures and table from a finished sign-off run
+RUN ?= build/signoff/okelo_pulse
+RUN_NAME ?= the sign-off run in $(RUN)
+datasheet:
+	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/datasheet_table.py $(RUN) "$(RUN_NAME)"
 
 pending:
 	@echo "== signoff/pending"

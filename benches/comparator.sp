@@ -1,14 +1,8 @@
 * ---------------------------------------------------------------------------
 * comparator.sp : hit comparator delay against overdrive
 * ---------------------------------------------------------------------------
-* delay_ns, at the 20 mV overdrive of the specification, is the figure the
-* hit_delay row reads: F steps at 100 ns from the operating point, as it
-* always has. F then returns to rest and steps again to 5, 10, 50 and
-* 100 mV above the threshold, for the datasheet's delay against overdrive
-* (doc/plots.py). It is one transient: a .meas in the netlist is printed
-* again after every tran of a .control loop, and one in .control keeps
-* only seven digits. The later steps leave the first 200 ns, and with them
-* delay_ns, as they were.
+* delay_ns is read on the first step, from the operating point. The later
+* steps, each from rest, give the datasheet's delay against overdrive.
 
 .param vth=0.05 overdrive=0.02
 

@@ -360,3 +360,109 @@ feedback unit, and the benches read from a settled circuit) stay inside the
 blocks and the benches and change no block, pin or budget of the plan. They
 were not given to an outside reviewer; each was checked only by the runs its
 design note names and by the sign-off run of the README.
+
+7. Review of the pulse-width digitizer plan
+===========================================
+
+The digitizer adds a ramp stretcher of HIT's width (a 33-unit PMOS source
+and a one-unit NMOS sink on a 2 pF MIM ramp held at a start level while
+idle), an auto-zeroed inverter comparator that marks the ramp's return, the
+output STR, and the logic ``pulse_width`` that counts CLK over the
+discharge, saturates at 255 and holds WIDTH and DONE until RST. The plan
+also moved the chain's bursts 2 us apart with RST after DONE. It was given
+to a reviewer who had no part in it, with the requirements alone, and the
+reviewer worked the cases below by hand and by small ngspice runs of its
+own sizing. The stretcher and the comparator were not built after this
+review, so no bench covers findings D1 to D6 and D10 yet; they stand with
+the stretcher in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The self-biased inverter's current grows about 150 times from ss,
+       -40 C, 1.62 V to ff, 125 C, 1.98 V. Sized for 10 ns of delay at tt at
+       the 0.15 mV/ns discharge slope, it gave 156 ns at ss_cold and -17 ns
+       at ff_hot, a spread of 8.6 counts that no fixed offset removes.
+     - critical
+     - To be replaced by an auto-zeroed preamplifier whose gm is set by a
+       fixed current from VBN, or by a calibration of offset and gain from
+       two CLK-derived pulses after each RST.
+     - digitizer bench at every corner (not built)
+   * - D2
+     - Three inversions give STR low during the stretch, and with the first
+       stage auto-zeroed STR's idle level depends on two trip points (out2 at
+       0.85 V at tt, drawing 10.7 uA).
+     - serious
+     - An even number of inversions, a deliberate trip skew counted in the
+       offset, STR forced low by ENB and RST.
+     - digitizer bench (not built)
+   * - D3
+     - The 32:1 ratio comes from a PMOS line against an NMOS line, so it
+       follows Ip/In. A 1% error is 0.75 count at 45.6 ns; 24 mismatch
+       samples of a 0.3 uA pair gave 3.8% sigma, about 2.9 counts.
+     - serious
+     - Gain calibration as in D1; sf and fs corners in the digitizer bench.
+     - digitizer bench (not built)
+   * - D4
+     - The plan's pass test, WIDTH within one count of round(W/0.625 ns),
+       accepts up to 1.5 counts, and with edge counting at a random phase a
+       systematic error of 0.5 count fails 12.5% of bursts.
+     - serious
+     - The chain check is WIDTH x 0.625 ns within 0.625 ns of HIT's width;
+       the discharge is to start on a CLK edge, or both edges are counted,
+       to halve the quantisation.
+     - chain bench (digitizer not in it yet)
+   * - D5
+     - A whole-count offset constant leaves up to half a count of a 10 to
+       12 ns delay.
+     - serious
+     - Half-count resolution (D4), or a delay designed to whole counts.
+     - logic bench (OFFSET parameter, default 0)
+   * - D6
+     - Leakage is not in the budget: a 0.42/0.15 PMOS switch leaks 9 nA at
+       ff_hot, 3% of the 0.3 uA discharge, 1.9 counts at 40 ns.
+     - serious
+     - L of 0.5 um or more for every device that is off during the
+       discharge, or current steering.
+     - digitizer bench at ff_hot (not built)
+   * - D7
+     - The stock flow on sky130hd defines no SLOW_LIB_FILES or
+       FAST_LIB_FILES, so CORNERS = slow fast stops, and it has no derate.
+     - serious
+     - The design's flow configuration sets both lists from the kit's ss
+       and ff Liberty, and the timing is read with a 5% derate.
+     - logic_flow bench
+   * - D8
+     - The plan's chain has no RST before the first burst, so the logic's
+       flip-flops start unknown.
+     - serious
+     - The chain's power-on reset (5 to 55 ns) is kept and also resets the
+       logic.
+     - logic bench reset test (unknown_outputs)
+   * - D9
+     - Saturation at 255 before the offset is taken off reads an
+       over-range pulse as 254, a valid code.
+     - minor
+     - WIDTH reads 255 whenever the counter saturated.
+     - logic bench
+   * - D10
+     - With the ramp capacitor 11% low, code 255 needs a 0.86 V swing,
+       leaving 0.26 V at 1.62 V for the cascoded source and its switch.
+     - minor
+     - A lower start level or a shorter stated range.
+     - digitizer bench at ss_cold (not built)
+
+The reviewer also checked and found sound: the arithmetic of the plan
+(0.625 ns a count, 159.4 ns at code 255, 1.47 us for the chain's longest
+discharge), the ramp capacitor cancelling in the dual slope, the clamp's
+leakage and the auto-zero switch's charge injection (0.19 count of spread),
+two-flop synchronisers at 50 MHz, the logic's timing at 50 MHz, the power
+(0.54 mW with the digitizer), and the chain's run time (1.83 times longer,
+18% more time points with the clock).

@@ -1,0 +1,265 @@
+=====================================
+okelo-pulse SiPM front end, datasheet
+=====================================
+
+1. Description
+==============
+
+okelo-pulse is a SiPM current front end on SKY130 for an underwater optical
+receiver. For each optical pulse it gives the integrated charge (QOUT), the
+held peak of that charge (PEAK) and a hit bit (HIT). A regulated NMOS mirror
+holds the anode near VAN and makes two copies of its current. The fast copy is
+shaped by a 20 ns CR high-pass and compared with VTH. The slow copy, scaled
+1/16, is integrated on a switched MIM feedback capacitor (82 fF in effect in
+the sensitive range, 1.33 pF in the bright range) with a poly shunt and a
+baseline holder, and a peak detector holds the integrator's maximum until
+RST. The charge gain is 0.76 mV/fC (sensitive, four microcells full scale)
+and 47 uV/fC (bright, 64 microcells full scale).
+
+::
+
+ ANODE ─► input_mirror ──fast copy──► fast_shaper ──F──► hit_comparator ──► HIT
+          └──slow copy x1/16──► SUM ─► charge_integrator ──QOUT──► peak_hold ──► PEAK
+ IBIAS ─► bias_gen      EN, RST, RANGE ─► control ─► every block
+ HIT ─► pulse_width logic (CLK) ─► WIDTH[7:0], DONE      (ramp stretcher not built)
+
+2. Pins
+=======
+
+The analog pins of the top cell ``okelo_pulse`` and the pins of the
+digitizer logic ``pulse_width`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 50
+
+   * - Pin
+     - Direction
+     - Function
+   * - ANODE
+     - in
+     - SiPM anode current, sunk, held near 0.39 V
+   * - IBIAS
+     - in
+     - 5 uA bias current, sunk
+   * - VTH
+     - in
+     - hit threshold, 0 to 0.5 V above VSS
+   * - RANGE
+     - in, static
+     - 0 sensitive, 1 bright, changed only while RST is high
+   * - EN
+     - in, static
+     - 0 powers down all but the anode loop and the references and holds both resets
+   * - RST
+     - in
+     - 1 clears the integrator, the peak hold and the digitizer logic, at least 50 ns
+   * - QOUT
+     - out
+     - integrator output, rest near 0.46 V, 1 V full scale
+   * - PEAK
+     - out
+     - held maximum of QOUT, reset to QOUT
+   * - HIT
+     - out
+     - high while the shaped fast copy is above VTH
+   * - CLK
+     - in
+     - 50 MHz clock of the digitizer logic
+   * - WIDTH[7:0]
+     - out
+     - HIT's width in counts of 0.625 ns, valid while DONE is high
+   * - DONE
+     - out
+     - high from the end of a measurement until RST
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+3. Operating conditions
+=======================
+
+The figures hold over the corners below, which are the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 125 C
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 125 C
+
+The bench supplies IBIAS through 10 MOhm and 1 pF and VTH (40 mV in the chain
+bench) through 10 kOhm and 1 pF. QOUT is loaded with 0.5 pF, PEAK with
+0.2 pF and HIT with 20 fF.
+
+4. Electrical characteristics
+=============================
+
+The table gives each row's limit and its minimum, typical and maximum over
+the corners (and over the mismatch samples where a row has them). Every
+bench simulates input_mirror and charge_integrator from Magic's extraction
+of their layout and the other blocks from their schematics with junction
+areas and estimated wire loads. Rows marked open stand in ``signoff/pending``
+with their reasons (section 9).
+
+.. include:: datasheet_figures.rst
+
+The logic rows come from the ``logic`` and ``logic_flow`` benches, which run
+once and are listed in ``signoff/pending`` where they are not met.
+
+5. Typical curves
+=================
+
+The curves are drawn by ``doc/plots.py`` from the same sign-off run.
+
+.. image:: chain_tt.png
+
+The chain bench at tt: one, two and four cells in each range with 2 ns
+arrival jitter, each followed by RST.
+
+.. image:: gain_corners.png
+
+.. image:: inl_tt.png
+
+.. image:: peak_error.png
+
+.. image:: comparator_delay.png
+
+.. image:: noise_tt.png
+
+6. Drawn core
+=============
+
+input_mirror and charge_integrator are drawn by ``layout/okelo_core.py``.
+The feedback unit sits in the centre of a 3 x 3 array of dummies inside a
+frame of four plates that form the bright range's part, and the mirror's
+units are interdigitated with dummies. Each block has zero DRC errors in
+KLayout and Magic and matches its schematic in netgen, and its own
+configuration holds its loop's phase margin on the extraction.
+
+.. image:: layout_charge_integrator.png
+
+.. image:: layout_input_mirror.png
+
+7. Pulse-width digitizer
+========================
+
+HIT's width is to be stretched onto a ramp capacitor that charges while HIT
+is high and discharges 32 times slower afterwards, while the logic counts
+CLK over the discharge, so one count is 0.625 ns of HIT's width. The logic
+(``rtl/pulse_width.sv``) synchronises HIT, the stretcher's comparator output
+and the release of RST through two flip-flops each, counts while the
+discharge runs, saturates at 255, loads WIDTH and raises DONE when the
+discharge ends, and holds both until RST. Its testbench and reset test run
+in Icarus (``logic`` bench), and it goes through the stock OpenROAD flow on
+sky130hd (``logic_flow`` bench).
+
+The ramp stretcher and its comparator are not built. The review of their
+plan (design review, section 7) found that the planned self-biased
+comparator's delay at the discharge's slope of about 0.15 mV/ns moves by
+8.6 counts over the corners and that the 32:1 ratio follows two bias lines,
+so the stretcher needs a preamplifier biased by a fixed current or a
+calibration from CLK before it is built. The chain bench therefore does not
+run the digitizer yet, and the stretcher and the chain's WIDTH check stand
+in ``signoff/pending``.
+
+8. Model and its agreement
+==========================
+
+``okelo_pulse/model.py`` computes the charge gain at QOUT's peak as
+
+    gain = (ratio / 16) x (1 - anode loss) x kept share / Cf
+
+where Cf and the shunt's time constant come from the integrator alone, the
+copy's ratio from the mirror alone under an anode step, the anode loss from
+the mirror alone under the two-cell burst, and the kept share from that
+burst's anode current seen through the shunt's decay. The ``model`` bench
+runs those block benches and the gain bench on the same corner's netlists
+and prints the model's error against the transistors. The table below gives
+the figures of ``signoff sim signoff/okelo_pulse.toml model`` at every corner
+(extracted core, model commit 910fe84).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 12 12 12
+
+   * - Corner
+     - Cf sens. (fF)
+     - Shunt tau (us)
+     - Model (mV/fC)
+     - Transistors (mV/fC)
+     - Error sens. (%)
+     - Error bright (%)
+   * - tt
+     - 82.1
+     - 3.85
+     - 0.753
+     - 0.752
+     - 0.24
+     - 1.32
+   * - ss_cold
+     - 91.9
+     - 6.51
+     - 0.681
+     - 0.671
+     - 1.40
+     - 1.16
+   * - ss_hot
+     - 92.5
+     - 6.41
+     - 0.675
+     - 0.669
+     - 0.97
+     - 1.61
+   * - ff_cold
+     - 72.8
+     - 2.20
+     - 0.837
+     - 0.847
+     - 1.08
+     - 1.19
+   * - ff_hot
+     - 74.2
+     - 2.17
+     - 0.812
+     - 0.827
+     - 1.74
+     - 1.72
+
+The model does not yet compute the comparator's offset, the mirror's
+mismatch, the droop or the noise, and the long records (linearity over 200
+charges, the gain under a pulse train, pile-up against rate) are not made.
+Both stand in ``signoff/pending``.
+
+9. Figures not met
+==================
+
+Every row that is not met, and every part not yet built, stands in
+``signoff/pending`` with its best figure, the number of attempts and its
+reason. The main ones are the integrator's level 100 ns after a reset (9.6 mV
+at tt, up to 22.1 mV at ss_hot), the bright four-cell burst at ss_hot in the
+chain (-15.8%), recovery from three times full scale at ss_cold, the holder's
+offset (9.2 mV at three sigma), QOUT's rest after wake-up and after a range
+change, and the digitizer's stretcher.

@@ -1,0 +1,12 @@
+# Pulse-width digitizer: one 50 MHz clock. RST, HIT and STR are asynchronous
+# and enter through two-flop synchronisers; they get a nominal input delay so
+# the flow buffers and times them like any other input.
+current_design pulse_width
+
+set clk_period 20.0
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set_input_delay  [expr {$clk_period * 0.2}] -clock clk [get_ports {rst hit str}]
+set_output_delay [expr {$clk_period * 0.2}] -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
+set_max_transition 1.5 [current_design]

@@ -37,6 +37,7 @@ has a bias line of its own for the same reason.
                                                   ▲ freeze
                                         freeze_comparator (QOUT above VSUM)
  IBIAS ─► bias_gen ─► VBH (always on), VBN, VBP, VAN, VSUM   EN, RST, RANGE ─► control ─► every block
+ HIT, CLK, RST ─► pulse_width logic ─► WIDTH[7:0], DONE   (ramp stretcher not built)
 ```
 
 The baseline holder is frozen while the reset is active and while QOUT stands
@@ -63,19 +64,31 @@ listed below.
 | PEAK | out | held maximum of QOUT, reset to QOUT |
 | HIT | out | high while F is above VTH |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | 50 MHz clock of the digitizer logic |
+| WIDTH[7:0] | out | HIT's width in counts of 0.625 ns, valid while DONE is high |
+| DONE | out | high from the end of a width measurement until RST |
+
+The digitizer logic (`rtl/pulse_width.sv`) counts CLK while a ramp stretcher
+discharges 32 times slower than it charged during HIT. The logic is built,
+tested in Icarus and taken through the OpenROAD flow on sky130hd; the ramp
+stretcher is not built, so the chain does not run the digitizer yet
+(`doc/datasheet.rst`, section 7). The datasheet is `doc/datasheet.rst`.
 
 ## 2. Results
 
 The table gives the typical figures and the range over the five corners of
 the sign-off run (`make signoff`, which runs `signoff run` on the three
-configurations in `signoff/`, at commit ab9ecbf, whose circuit and figures the later commits keep; the
-clean-clone run of `.ci/run` on the last commit gave the same figures).
+configurations in `signoff/`, at commit ab9ecbf, whose circuit the later
+commits keep). The model, logic and flow rows come from `signoff sim` runs
+of their benches (the model at every corner on commit 910fe84); section 3
+gives the clean-clone run of `.ci/run`.
 input_mirror and charge_integrator are simulated from Magic's extraction of
 their layout, and the other blocks from their schematics with junction areas
 and estimated wire loads; signoff labels such rows "on the schematic"
-because not every block is drawn. No figure comes from the model, which is
-not built yet. Rows that are not met stand in `signoff/pending` with their
-figures.
+because not every block is drawn. The model's rows compare the Python model
+of the charge gain (`okelo_pulse/model.py`, fed by block runs at the same
+corner) with the extracted core. Rows that are not met stand in
+`signoff/pending` with their figures.
 
 | Row | Limit | tt | Range over the corners | State |
 |---|---|---|---|---|
@@ -98,6 +111,11 @@ figures.
 | PEAK 100 ns after reset, sensitive / bright | 10 mV | 1.4 / 1.8 mV | 0.3 to 8.0 / 0.3 to 5.2 mV | met |
 | Power, idle | 1.1 mW | 0.503 mW | | met |
 | Noise charge, stretch | 3 fC rms | 37 fC | 28 to 47 fC | missed, gates nothing |
+| Model gain against the transistors, sensitive / bright | 5% | 0.24 / 1.32% | 0.24 to 1.74 / 1.16 to 1.72% | met |
+| Digitizer logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | met |
+| Digitizer logic after the flow: violations | 0 | 0 | | met |
+| Setup / hold slack, slow corner, 5% derate | 0 ns | 14.1 / 0.50 ns | | met |
+| Setup / hold slack, fast corner, 5% derate | 0 ns | 15.4 / 0.22 ns | | met |
 
 The project's own rows and figures of the same run are below. ANODE is back
 within 2.3 to 2.7 mV of rest (sensitive) and 2.6 to 8.4 mV (bright) at the
@@ -145,6 +163,9 @@ make chain     # the whole chain at typical, printing each burst and bursts_pass
 make test      # everything CI runs: Python packages, pytest, the SiPM check, the GDS, signoff run, the pending list
 ```
 
+`make datasheet` draws the datasheet's figures and its table of electrical
+characteristics from the sign-off run in `build/signoff/okelo_pulse`.
+
 `make test` first installs the Python packages it uses (numpy, scipy, pytest
 and matplotlib, and the klayout module for the layout script) where they are
 missing. `.ci/run` installs any missing system tools and then calls
@@ -170,7 +191,9 @@ The project needs these tools:
 | ngspice | every bench |
 | SKY130 under `PDK_ROOT` | device models |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn blocks, through `signoff` |
-| Python 3 with numpy, scipy and the klayout module | the measurements in `okelo_pulse/` and the layout script |
+| Python 3 with numpy, scipy and the klayout module | the measurements and the model in `okelo_pulse/` and the layout script |
+| Icarus Verilog | the digitizer logic's testbench and reset test |
+| OpenROAD-flow-scripts under `FLOW_HOME`, with Yosys and OpenROAD | the digitizer logic's flow on sky130hd |
 
 ## 4. Files
 
@@ -179,7 +202,9 @@ The project needs these tools:
 | `cells/` | one subcircuit a block, and the top level |
 | `layout/` | the klayout.db script that draws input_mirror and charge_integrator |
 | `benches/` | ngspice decks, the SiPM bench model and the front end's bench wrapper |
-| `okelo_pulse/` | measurements run as a bench's post |
+| `okelo_pulse/` | measurements run as a bench's post, and the model with its bench command |
+| `rtl/` | the digitizer logic in SystemVerilog, its d_cosim wrapper, testbenches and stretcher model |
+| `flow/` | the OpenROAD flow configuration and script of the digitizer logic |
 | `tests/` | pytest on the measurements, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (front end, drawn blocks, crossings, start-up), the copied locked limits and the pending list |
-| `doc/` | design review, design notes, crossings, start-up, and the generators with their output |
+| `doc/` | datasheet, design review, design notes, crossings, start-up, and the generators with their output |
