@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
-# Logic benches of the pulse-width digitizer (Icarus Verilog). Compiles and
-# runs rtl/pulse_width_tb.sv and rtl/pulse_width_reset_tb.sv in $SIGNOFF_DIR
-# (default build/logic) and prints "failures = N" and "unknown_outputs = N".
-# A failed compile or run, or a missing line, exits non-zero.
+# ---------------------------------------------------------------------------
+# logic.sh : testbench and reset test of the logic
+# ---------------------------------------------------------------------------
 set -euo pipefail
 
 repo=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

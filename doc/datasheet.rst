@@ -127,7 +127,9 @@ with their reasons (section 9).
 .. include:: datasheet_figures.rst
 
 The logic rows come from the ``logic`` and ``logic_flow`` benches, which run
-once and are listed in ``signoff/pending`` where they are not met.
+once. The flow's slow corner is the kit's ss Liberty at 100 C and 1.60 V and
+its fast corner the ff Liberty at -40 C and 1.95 V, the nearest the kit
+gives to the specification's corners.
 
 5. Typical curves
 =================
@@ -141,13 +143,30 @@ arrival jitter, each followed by RST.
 
 .. image:: gain_corners.png
 
+The charge gain of the two-cell burst at each corner, against the
+specification's window in each range.
+
 .. image:: inl_tt.png
+
+The integral nonlinearity of six charges from 5% to 95% of full scale at tt,
+in both ranges.
 
 .. image:: peak_error.png
 
+The held peak against QOUT's maximum for pulses of 0.2 to 1.0 V at each
+corner.
+
 .. image:: comparator_delay.png
 
+The hit comparator's delay against overdrive at each corner, with VTH at
+50 mV.
+
 .. image:: noise_tt.png
+
+The largest contributions to the noise at QOUT in the sensitive range at tt,
+from .noise. The input mirror's two input devices carry nearly all of it,
+because the anode's recovery needs their standing current (noise charge is
+a stretch row and gates nothing).
 
 6. Drawn core
 =============
@@ -198,8 +217,8 @@ the mirror alone under the two-cell burst, and the kept share from that
 burst's anode current seen through the shunt's decay. The ``model`` bench
 runs those block benches and the gain bench on the same corner's netlists
 and prints the model's error against the transistors. The table below gives
-the figures of ``signoff sim signoff/okelo_pulse.toml model`` at every corner
-(extracted core, model commit 910fe84).
+the model bench's figures at every corner in the clean-clone ``.ci/run`` on
+commit 81e5ec4 (extracted core).
 
 .. list-table::
    :header-rows: 1

@@ -592,3 +592,19 @@ cap the step at 4 ns; the truncation-error control still takes small steps
 at every edge. A copy of the tt reset run took 211 s instead of 527 s, and
 its figures moved by 0.4 mV (integrator, sensitive: 8.95 against 8.56 mV),
 0.03 mV (integrator, bright) and 0.2 mV (held peak).
+
+37. Digitizer logic: short HIT and a saturated count
+====================================================
+
+The first cut of the digitizer logic started its count on the synchronised
+fall of HIT. In its testbench a HIT of 10 to 20 ns could fall between two
+clock edges without ever being sampled high, so no count started and DONE
+never rose. The count now also starts on the synchronised rise of STR while
+HIT reads low; no clock edge fell inside such a HIT, so the count is still
+right to within one clock. STR's synchroniser resets to 1, so a STR that is
+already high at the release of the reset does not read as a rise.
+
+The plan's review (design review, D9) showed that with an offset constant
+taken off after saturation, an over-range pulse read as a valid code. WIDTH
+now reads 255 whenever the counter saturated; the testbench's saturation
+case with OFFSET = 3 expects 255 (logic bench, failures = 0).

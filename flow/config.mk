@@ -1,5 +1,6 @@
-# ORFS configuration for the pulse-width digitizer logic (sky130hd).
-# Used by flow/run.sh; paths are taken from its environment.
+# ---------------------------------------------------------------------------
+# config.mk : flow configuration of the digitizer logic
+# ---------------------------------------------------------------------------
 export DESIGN_NAME     = pulse_width
 export DESIGN_NICKNAME = pulse_width
 export PLATFORM        = sky130hd

@@ -1,6 +1,6 @@
-# Pulse-width digitizer: one 50 MHz clock. RST, HIT and STR are asynchronous
-# and enter through two-flop synchronisers; they get a nominal input delay so
-# the flow buffers and times them like any other input.
+# ---------------------------------------------------------------------------
+# constraint.sdc : timing constraints of the digitizer logic
+# ---------------------------------------------------------------------------
 current_design pulse_width
 
 set clk_period 20.0

@@ -1,9 +1,7 @@
 #!/usr/bin/env bash
-# Runs the stock OpenROAD-flow-scripts flow (sky130hd) on rtl/pulse_width.sv
-# and reports, from the final odb with a 5 % derate, the worst setup and hold
-# slack at the slow and the fast corner, and the router's violation count.
-# The work folder is $SIGNOFF_DIR/flow (default build/flow), outside the
-# sources. Prints five lines "name = value"; exits non-zero if one is missing.
+# ---------------------------------------------------------------------------
+# run.sh : OpenROAD flow and timing report of the logic
+# ---------------------------------------------------------------------------
 set -euo pipefail
 
 repo=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

@@ -1,18 +1,7 @@
 `timescale 1ns/1ps
-// Pulse-width digitizer logic. The ramp stretcher holds STR high from just
-// after HIT rises until its ramp, charged while HIT was high and discharged
-// 32 times slower, is back at its start. The counter counts CLK while the
-// discharge runs: from the synchronised fall of HIT to the synchronised fall
-// of STR. At 50 MHz one count is 20 ns / 32 = 0.625 ns of HIT's width.
-//
-// HIT and STR pass through equal two-flop synchronisers, so their latency
-// cancels. RST is asserted asynchronously and released through a two-flop
-// synchroniser. After reset the logic is armed; the first HIT fall starts the
-// count (a HIT shorter than a clock may never be seen high: then STR's rise
-// with HIT low starts it, since no clock edge fell inside HIT). The fall of
-// STR loads width (count - OFFSET, clamped at zero, or 255 if the count
-// saturated) and sets done; both hold
-// until RST, and later HITs are ignored.
+// ---------------------------------------------------------------------------
+// pulse_width.sv : pulse-width digitizer logic
+// ---------------------------------------------------------------------------
 module pulse_width #(
     parameter int OFFSET = 0
 ) (

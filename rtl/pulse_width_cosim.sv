@@ -1,5 +1,7 @@
 `timescale 1ns/1ps
-// Wrapper for ngspice d_cosim (one input vector, one output vector).
+// ---------------------------------------------------------------------------
+// pulse_width_cosim.sv : d_cosim wrapper of the digitizer logic
+// ---------------------------------------------------------------------------
 // d_cosim gives the first node of an instance's list to the vector's top bit,
 // so an instance lists its nodes in the order of the concatenations below:
 //   in  = {clk, rst, hit, str}          e.g. a1 [clk rst hit str]

@@ -1,9 +1,7 @@
 `timescale 1ns/1ps
-// Reset bench of pulse_width: from power-up (every flop X) with RST, HIT and
-// STR at X and then toggling, RST is asserted; every output bit must then be
-// 0 or 1, right after the assertion, through the reset and through a few
-// measurements after its release. Prints one line "unknown_outputs = N"
-// (N = samples with an X or Z output bit).
+// ---------------------------------------------------------------------------
+// pulse_width_reset_tb.sv : reset test of the digitizer logic
+// ---------------------------------------------------------------------------
 module pulse_width_reset_tb;
     logic clk = 0, rst = 1'bx, hit = 1'bx, hit_drv = 0, str_x = 1'bx;
     logic str_m;

@@ -1,9 +1,7 @@
 `timescale 1ns/1ps
-// Self-checking bench of pulse_width with the behavioural stretcher.
-// Widths are drawn on the 0.625 ns grid (16..240 steps, 10..150 ns) from a
-// fixed seed, at a random phase to CLK. STR falls 32 W + 10 ns after HIT
-// falls, so the expected count is W/0.625 ns + 0.5 - OFFSET; a count is off by
-// less than one clock. Prints one line "failures = N".
+// ---------------------------------------------------------------------------
+// pulse_width_tb.sv : self-checking testbench of the digitizer logic
+// ---------------------------------------------------------------------------
 module pulse_width_tb;
     localparam real DELAY  = 10.0;         // stretcher's fixed delay, ns
     localparam real TCLK   = 20.0;

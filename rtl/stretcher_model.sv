@@ -1,8 +1,7 @@
 `timescale 1ns/1ps
-// Behavioural model of the analog ramp stretcher, for the logic benches only.
-// While HIT is high the ramp charges at rate 1; afterwards it discharges at
-// 1/32. STR rises RISE after HIT rises and falls DELAY after the ramp is back
-// at its start (a HIT during the discharge charges the ramp again).
+// ---------------------------------------------------------------------------
+// stretcher_model.sv : behavioural ramp stretcher for the logic benches
+// ---------------------------------------------------------------------------
 module stretcher_model #(
     parameter real RISE  = 3.0,
     parameter real DELAY = 10.0

@@ -77,11 +77,9 @@ stretcher is not built, so the chain does not run the digitizer yet
 ## 2. Results
 
 The table gives the typical figures and the range over the five corners of
-the sign-off run (`make signoff`, which runs `signoff run` on the three
-configurations in `signoff/`, at commit ab9ecbf, whose circuit the later
-commits keep). The model, logic and flow rows come from `signoff sim` runs
-of their benches (the model at every corner on commit 910fe84); section 3
-gives the clean-clone run of `.ci/run`.
+the clean-clone run of `.ci/run` on commit 81e5ec4, which runs `signoff run`
+on the three configurations in `signoff/`. Its analog figures are identical
+to those of the earlier sign-off run at ab9ecbf, whose circuit it keeps.
 input_mirror and charge_integrator are simulated from Magic's extraction of
 their layout, and the other blocks from their schematics with junction areas
 and estimated wire loads; signoff labels such rows "on the schematic"
@@ -114,8 +112,8 @@ corner) with the extracted core. Rows that are not met stand in
 | Model gain against the transistors, sensitive / bright | 5% | 0.24 / 1.32% | 0.24 to 1.74 / 1.16 to 1.72% | met |
 | Digitizer logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | met |
 | Digitizer logic after the flow: violations | 0 | 0 | | met |
-| Setup / hold slack, slow corner, 5% derate | 0 ns | 14.1 / 0.50 ns | | met |
-| Setup / hold slack, fast corner, 5% derate | 0 ns | 15.4 / 0.22 ns | | met |
+| Setup / hold slack, slow corner, 5% derate | 0 ns | 14.2 / 0.23 ns | | met |
+| Setup / hold slack, fast corner, 5% derate | 0 ns | 15.4 / 0.14 ns | | met |
 
 The project's own rows and figures of the same run are below. ANODE is back
 within 2.3 to 2.7 mV of rest (sensitive) and 2.6 to 8.4 mV (bright) at the
@@ -169,12 +167,12 @@ characteristics from the sign-off run in `build/signoff/okelo_pulse`.
 `make test` first installs the Python packages it uses (numpy, scipy, pytest
 and matplotlib, and the klayout module for the layout script) where they are
 missing. `.ci/run` installs any missing system tools and then calls
-`make test`. On a clean clone with an empty HOME, `.ci/run` took 32.4 and
-33.8 minutes in two runs on 8 cores (230 and 243 CPU minutes, all three
-configurations), over the 30
-minutes aimed at, because every transient runs on the extracted core and the
-reset bench alone takes 15 runs; the benches start longest first and the long
-transients cap their step at 4 ns (design note 36).
+`make test`. On a clean clone with an empty HOME, `.ci/run` took 40.6
+minutes on 8 cores on commit 81e5ec4 (32.4 and 33.8 minutes before the
+model, logic and flow benches and two more planted faults were added), over
+the 30 minutes aimed at, because every transient runs on the extracted core
+and the reset bench alone takes 15 runs; the benches start longest first and
+the long transients cap their step at 4 ns (design note 36).
 
 `make crossings JOBS=3` runs each block's shortest bench at the six corner
 crossings that CI leaves out (`signoff/crossings/okelo_pulse_crossings.toml`)
