@@ -118,10 +118,10 @@ bench) through 10 kOhm and 1 pF. QOUT is loaded with 0.5 pF, PEAK with
 =============================
 
 The table gives each row's limit and its minimum, typical and maximum over
-the corners (and over the mismatch samples where a row has them). Every
-bench simulates input_mirror and charge_integrator from Magic's extraction
-of their layout and the other blocks from their schematics with junction
-areas and estimated wire loads. Rows marked open stand in ``signoff/pending``
+the corners (and over the mismatch samples where a row has them). A bench
+that contains input_mirror or charge_integrator simulates them from Magic's
+extraction of their layout, and every other block from its schematic with
+junction areas and estimated wire loads; the Source column says which. Rows marked open stand in ``signoff/pending``
 with their reasons (section 9).
 
 .. include:: datasheet_figures.rst

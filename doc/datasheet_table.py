@@ -9,6 +9,7 @@ RUN_NAME says which run it was; both go into the generated file's header.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -16,6 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = [ROOT / "signoff/okelo_pulse.limits.toml", ROOT / "signoff/okelo_pulse.toml"]
 OUTPUT = ROOT / "doc/datasheet_figures.rst"
+EXTRACTED = re.compile(r"^\* \w+, extracted by ", re.MULTILINE)
+LOGIC_SOURCES = {"logic": "RTL in Icarus", "logic_flow": "routed netlist, OpenROAD"}
 
 
 def rows():
@@ -60,10 +63,19 @@ def limit(spec):
     return f"at least {number(low)}" if low is not None else f"at most {number(high)}"
 
 
-def source(name):
-    if name.startswith("model_"):
+def source(folder, spec):
+    """Model, logic, or the netlist that the row's bench simulated."""
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
         return "model against extracted core"
-    return "extracted core, other blocks schematic"
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
+    netlists = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
+    if not netlists:
+        sys.exit(f"{folder}: bench {bench} left no cells.spice")
+    if EXTRACTED.search(netlists[0].read_text(errors="replace")):
+        return "extracted core, other blocks schematic"
+    return "schematic"
 
 
 def main(folder, run_name):
@@ -100,7 +112,7 @@ def main(folder, run_name):
             f"     - {number(typical[0]) if typical else '-'}",
             f"     - {number(max(numbers))}",
             f"     - {spec.get('unit', '')}",
-            f"     - {source(name)}",
+            f"     - {source(folder, spec)}",
             f"     - {state}",
         ]
     missing = [name for name in specs if name not in measured]

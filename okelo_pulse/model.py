@@ -1,19 +1,17 @@
 # ---------------------------------------------------------------------------
-# model.py : charge gain, offset, droop and noise from block parameters
+# model.py : charge gain from block parameters
 # ---------------------------------------------------------------------------
 """Python model of the front end's charge gain.
 
 Each figure is one function of parameters that block runs give at the same
-corner. The parameter file holds 'name = value' lines (see PARAMETERS).
-Usage: python3 -m okelo_pulse.model PARAMETER_FILE
+corner. A parameter file holds 'name = value' lines (see PARAMETERS).
 """
 
 import math
-import sys
 
 import numpy as np
 
-from okelo_pulse.waves import BadInput, main_guard, report
+from okelo_pulse.waves import BadInput
 
 # name                  unit     source
 PARAMETERS = {
@@ -31,6 +29,17 @@ COPY_SCALE = 16
 # Parameters
 # ---------------------------------------------------------------------------
 
+def check_parameters(values, where):
+    """The model's parameters from 'values'; each must be there and positive."""
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise BadInput(f"{where} lacks {', '.join(missing)}")
+    for name in PARAMETERS:
+        if not math.isfinite(values[name]) or values[name] <= 0:
+            raise BadInput(f"{where}: {name} = {values[name]} is not a positive number")
+    return {name: values[name] for name in PARAMETERS}
+
+
 def read_parameters(path):
     try:
         text = open(path).read()
@@ -40,20 +49,12 @@ def read_parameters(path):
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
-        name, equals, value = line.partition("=")
+        name, _, value = line.partition("=")
         try:
             values[name.strip()] = float(value)
         except ValueError:
             raise BadInput(f"{path} line {number} is not 'name = number': {line!r}") from None
-        if not equals:
-            raise BadInput(f"{path} line {number} is not 'name = number': {line!r}")
-    missing = [name for name in PARAMETERS if name not in values]
-    if missing:
-        raise BadInput(f"{path} lacks {', '.join(missing)}")
-    for name in PARAMETERS:
-        if not math.isfinite(values[name]) or values[name] <= 0:
-            raise BadInput(f"{path}: {name} = {values[name]} is not a positive number")
-    return values
+    return check_parameters(values, path)
 
 
 # ---------------------------------------------------------------------------
@@ -80,10 +81,10 @@ def ballistic(time, anode, tau):
     share kept and the time of the peak.
     """
     step = np.diff(time)
+    decay = np.exp(-step / tau)
     held = np.zeros_like(time)
     for index in range(1, len(time)):
-        decay = math.exp(-step[index - 1] / tau) if math.isfinite(tau) else 1.0
-        held[index] = held[index - 1] * decay + 0.5 * (anode[index] + anode[index - 1]) * step[index - 1]
+        held[index] = held[index - 1] * decay[index - 1] + 0.5 * (anode[index] + anode[index - 1]) * step[index - 1]
     charge = np.trapezoid(anode, time)
     peak = int(np.argmax(held))
     return held[peak] / charge, time[peak]
@@ -111,14 +112,3 @@ def burst_gain(parameters, burst, range_name):
     loss = anode_loss(time, anode, slow, ratio, peak_time)
     cf = parameters[f"cf_{range_name}_ff"] * 1e-15
     return charge_gain(ratio, loss, kept, cf), {"kept": kept, "loss": loss, "peak_ns": peak_time * 1e9}
-
-
-def main(arguments):
-    if len(arguments) != 1:
-        raise BadInput("usage: python3 -m okelo_pulse.model PARAMETER_FILE")
-    parameters = read_parameters(arguments[0])
-    report({name: parameters[name] for name in PARAMETERS})
-
-
-if __name__ == "__main__":
-    main_guard(main)

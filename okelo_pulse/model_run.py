@@ -79,31 +79,26 @@ def burst(folder, range_name):
     return time[after], anode[after], slow[after]
 
 
+# figure name and scale from V/C, each range
+UNITS = {"sensitive": ("mv_per_fc", 1e-12), "bright": ("uv_per_fc", 1e-9)}
+
+
 def main(arguments):
     folder = run_folder()
     blocks = simulate(ROOT / "benches/model_blocks.sp", folder)
-    parameters = {name: figure(blocks, name, "model_blocks.sp") for name in model.PARAMETERS}
+    parameters = model.check_parameters(blocks, "model_blocks.sp")
     (folder / "parameters.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))
-    parameters = model.read_parameters(folder / "parameters.txt")
-
     transistors = simulate(ROOT / "benches/gain.sp", folder)
-    measured = {
-        "sensitive": figure(transistors, "sensitive_mv_per_fc", "gain.sp") * 1e12,
-        "bright": figure(transistors, "bright_uv_per_fc", "gain.sp") * 1e9,
-    }
 
     figures = dict(parameters)
-    for range_name in ("sensitive", "bright"):
+    for range_name, (unit, scale) in UNITS.items():
+        measured = figure(transistors, f"{range_name}_{unit}", "gain.sp") / scale
         gain, terms = model.burst_gain(parameters, burst(folder, range_name), range_name)
         figures[f"anode_loss_{range_name}_pct"] = 100 * terms["loss"]
         figures[f"ballistic_{range_name}_pct"] = 100 * (1 - terms["kept"])
-        figures[f"model_{range_name}_gain"] = gain
-        figures[f"transistor_{range_name}_gain"] = measured[range_name]
-        figures[f"gain_error_{range_name}_pct"] = model.gain_error_pct(gain, measured[range_name])
-    figures["model_sensitive_mv_per_fc"] = figures.pop("model_sensitive_gain") * 1e-12
-    figures["transistor_sensitive_mv_per_fc"] = figures.pop("transistor_sensitive_gain") * 1e-12
-    figures["model_bright_uv_per_fc"] = figures.pop("model_bright_gain") * 1e-9
-    figures["transistor_bright_uv_per_fc"] = figures.pop("transistor_bright_gain") * 1e-9
+        figures[f"gain_error_{range_name}_pct"] = model.gain_error_pct(gain, measured)
+        figures[f"model_{range_name}_{unit}"] = gain * scale
+        figures[f"transistor_{range_name}_{unit}"] = measured * scale
     report(figures)
 
 
