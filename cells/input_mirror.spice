@@ -7,36 +7,41 @@
 * input device, 16 units
 * Units sit in weak inversion at idle and must still sink 1 mA at ss_cold
 * with the gate below the error amplifier's ceiling.
-xmi1    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi2    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi3    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi4    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi5    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi6    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi7    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi8    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi9    ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi10   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi11   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi12   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi13   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi14   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi15   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmi16   ANODE  GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi1    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi2    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi3    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi4    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi5    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi6    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi7    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi8    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi9    DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi10   DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi11   DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi12   DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi13   DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi14   DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi15   DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+xmi16   DI     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
+
+* input cascode
+* The units' drain DI is kept near VAN by their own cascode, so that it sits
+* where the slow copy's drain can follow. ANODE rises 0.3 V at full scale and
+* SUM dips by 0.1 to 0.15 V, and the copy lost 3 to 5% when its drain stayed
+* near Vdsat while the input units' drain rode up with ANODE. DI rests a few
+* mV under ANODE and falls towards SUM's dip at the bright range's largest
+* currents. The bias stays on VBH, because the anode loop runs while disabled.
+xmic    ANODE  CGI    DI     VSS  sky130_fd_pr__nfet_01v8_lvt w=256   l=0.5  ad=74.24  as=74.24  pd=512.58 ps=512.58  $ 32 fingers
+xmcr    CGI    CGI    DR     VSS  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ sets DI near VAN
+xmcb    DR     DR     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ VAN density
+xmcp    CGI    VBH    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.25  l=2    ad=0.3625 as=0.3625 pd=3.08   ps=3.08   $ 1.25 uA
 
 * slow copy, one unit of sixteen
-* The cascode's gate comes from a replica stack: xmsb at VAN's density under
-* a narrow xmsr, so that DS rests about 65 mV above VAN and falls to about
-* VAN where the copy carries the bright range's larger currents; at xmsc's own
-* density DS fell 100 mV below VAN at 250 uA and the copy lost 3 to 5% at the
-* hot corners. A cascode regulated through xmsb's 40 um2 gate on DS stored the
-* reset's swing of SUM on DS and gave it back to SUM after the release (design
-* notes, Slow cascode holding the reset).
+* The copy sinks from SUM through a switch only. A cascode under SUM would
+* need its own Vdsat below SUM's dip, which leaves the unit below its knee at
+* ff_hot, so the copy's drain is SUM itself and DI is brought down to it.
 xms1    DS     GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
-xmsc    SLOW   CGS    DS     VSS  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ slow cascode
-xmsr    CGS    CGS    DR     VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ seven times xmsc's idle density, DS about 65 mV above VAN
-xmsb    DR     DR     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ VAN density
-xmsp    CGS    VBP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.25  l=2    ad=0.3625 as=0.3625 pd=3.08   ps=3.08  $ 1.25 uA
+xmsc    SLOW   ENI    DS     VSS  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ off while disabled
 
 * fast copy, x1 sensitive and x1/16 bright
 xmfa1   DFA    GATE   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ mirror unit
@@ -129,10 +134,9 @@ xmrf14  FAST   VBP    SWF    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=2    ad=
 xmsf    SWF    RNG    VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ sensitive range only
 
 * power down
-* The anode loop (Iq and the servo, on VBH) stays on while disabled, so that
-* ANODE stays at VAN and xcc1 keeps its charge. Only the copies' cascodes and
-* the returns are turned off.
-xmdc    CGS    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+* The anode loop (Iq, the servo and the input cascode, on VBH) stays on while
+* disabled, so that ANODE stays at VAN and xcc1 keeps its charge. Only the
+* copies' switch and cascodes and the returns are turned off.
 xmdf    VCF    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmdh    VCG    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 

@@ -476,14 +476,14 @@ def draw_capacitors(top):
 
 MIRROR_PORTS = ["ANODE", "SENSE", "SLOW", "FAST", "VAN", "VBN", "VBP", "VBH",
                 "RNG", "RNGB", "ENI", "ENB", "VDD", "VSS"]
-UNUSED_PORTS = ["VBN", "RNGB", "ENI"]
+UNUSED_PORTS = ["VBN", "RNGB"]
 
 # met3 spines, left to right: GATE meets the capacitor's met3 plate, SLOW runs
 # between the two supplies
 MIRROR_SPINES = [
     "GATE", "SENSE", "ANODE", "VSS", "SLOW", "VDD", "FAST", "VAN", "VBN", "VBP", "VBH",
     "RNG", "RNGB", "ENI", "ENB",
-    "DS", "DFA", "DFB", "CGS", "DR", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF", "SRS"]
+    "DI", "DS", "DFA", "DFB", "CGI", "DR", "VCF", "VRF", "VCG", "VRG", "MIR", "SWF", "SRS"]
 
 MIRROR_SPINE_X = 62.0
 MIRROR_ROW_X = MIRROR_SPINE_X + len(MIRROR_SPINES) * SPINE + 2.0
@@ -495,7 +495,7 @@ MIRROR_ROW_X = MIRROR_SPINE_X + len(MIRROR_SPINES) * SPINE + 2.0
 # about the middle, with s and f on either side of it and a dummy against the
 # odd b.
 N_UNITS = "d" + "ab" * 7 + "a" + "ds" + "f" + "ba" * 8 + "d"
-N_DRAIN = {"a": "ANODE", "b": "DFB", "f": "DFA", "s": "DS", "d": "VSS"}
+N_DRAIN = {"a": "DI", "b": "DFB", "f": "DFA", "s": "DS", "d": "VSS"}
 N_GATE = {"d": "VSS"}
 
 # PMOS units, left to right, each a diffusion of two fingers about its drain:
@@ -508,10 +508,11 @@ P_GATE = {"q": "VBH", "f": "VBP", "d": "VDD"}
 # rows, bottom to top, as for the integrator; None stacks a row on the one
 # below and ends its ring past its last device
 MIRROR_ROWS = [
-    ("nunits", 5.0, "n", ["VSS", "ANODE", "DFB", "DS", "DFA"], ["GATE", "VSS"], None),
-    ("nmos", None, "n", ["VSS", "DS", "SLOW", "CGS", "DR", "DFA", "FAST", "DFB", "VRF", "VCF", "VRG", "VCG", "MIR", "GATE"],
-     ["CGS", "DR", "VCF", "VCG", "VRF", "VRG", "RNG", "ENB", "MIR"], None),
-    ("pmos", None, "p", ["VDD", "TAIL", "MIR", "GATE", "CGS", "VCF", "SW2", "VCG", "SWF", "SRS"],
+    ("nunits", 5.0, "n", ["VSS", "DI", "DFB", "DS", "DFA"], ["GATE", "VSS"], None),
+    ("nmos", None, "n", ["VSS", "DI", "ANODE", "DS", "SLOW", "CGI", "DR", "DFA", "FAST", "DFB", "VRF", "VCF", "VRG", "VCG",
+                         "MIR", "GATE"],
+     ["CGI", "DR", "ENI", "VCF", "VCG", "VRF", "VRG", "RNG", "ENB", "MIR"], None),
+    ("pmos", None, "p", ["VDD", "TAIL", "MIR", "GATE", "CGI", "VCF", "SW2", "VCG", "SWF", "SRS"],
      ["VBP", "SENSE", "VAN", "MIR", "VBH", "RNG", "ENB"], None),
     ("punits", None, "p", ["VDD", "ANODE", "FAST", "SWF", "SLOW", "SRS"], ["VBP", "VBH", "VDD"], None),
 ]
@@ -522,10 +523,10 @@ MIRROR_DEVICES = [
     ("xmi xms1 xmfa1 xmfb", "nunits", None, "n", 4, 1,
      [N_GATE.get(unit, "GATE") for unit in N_UNITS for _ in range(2)],
      [net for unit in N_UNITS for net in ("VSS", N_DRAIN[unit])] + ["VSS"], False),
-    # slow cascode and its replica bias stack
-    ("xmsc", "nmos", None, "n", 5, 0.5, ["CGS"] * 4, ["DS", "SLOW"] * 2 + ["DS"], True),
-    ("xmsr", "nmos", None, "n", 2, 0.5, ["CGS"], ["DR", "CGS"], True),
-    ("xmsb", "nmos", None, "n", 8, 1, ["DR"] * 5, ["VSS", "DR"] * 3, True),
+    # input cascode and its bias stack
+    ("xmic", "nmos", None, "n", 8, 0.5, ["CGI"] * 32, ["DI", "ANODE"] * 16 + ["DI"], True),
+    ("xmcr", "nmos", None, "n", 1, 0.5, ["CGI"], ["DR", "CGI"], True),
+    ("xmcb", "nmos", None, "n", 8, 1, ["DR"] * 5, ["VSS", "DR"] * 3, True),
     # fast cascodes and their bias diodes
     ("xmfca", "nmos", None, "n", 4, 0.5, ["VCF"], ["DFA", "FAST"], True),
     ("xmfcb", "nmos", None, "n", 7.5, 0.5, ["VCG"] * 8, ["DFB", "FAST"] * 4 + ["DFB"], True),
@@ -537,15 +538,14 @@ MIRROR_DEVICES = [
     # servo load
     ("xmam xman", "nmos", None, "n", 2, 1, ["MIR", "MIR"], ["MIR", "VSS", "GATE"], False),
     # power-down clamps
-    ("xmdc", "nmos", None, "n", 1, 0.15, ["ENB"], ["CGS", "VSS"], False),
     ("xmdf", "nmos", None, "n", 1, 0.15, ["ENB"], ["VSS", "VCF"], False),
     ("xmdh", "nmos", None, "n", 1, 0.15, ["ENB"], ["VCG", "VSS"], False),
     # servo amplifier: tail, then the input pair ABBA between shorted dummies
     ("xmat", "pmos", None, "p", 1.5, 2, ["VBH"], ["TAIL", "VDD"], True),
     ("xmaa xmab", "pmos", None, "p", 2, 1, ["MIR", "SENSE", "VAN", "VAN", "SENSE", "MIR"],
      ["MIR", "MIR", "TAIL", "GATE", "TAIL", "MIR", "MIR"], True),
-    # slow cascode bias
-    ("xmsp", "pmos", None, "p", 1.25, 2, ["VBP"], ["CGS", "VDD"], True),
+    # input cascode bias
+    ("xmcp", "pmos", None, "p", 1.25, 2, ["VBH"], ["CGI", "VDD"], True),
     # fast cascode bias
     ("xmbp1", "pmos", None, "p", 2, 2, ["VBP"], ["VCF", "VDD"], True),
     ("xmbs2", "pmos", None, "p", 2, 0.15, ["RNG"], ["VDD", "SW2"], False),
@@ -554,6 +554,9 @@ MIRROR_DEVICES = [
     # The range switch is four single fingers, since 0.15 um fingers side by
     # side would bring their gate contacts too close.
     ("xmsf", "pmos", None, "p", 2, 0.15, ["RNG"], ["VDD", "SWF"], False) for _ in range(4)
+] + [
+    # slow copy switch, two single lvt fingers as xmsf
+    ("xmsc", "nmos", None, "n", 5, 0.15, ["ENI"], ["DS", "SLOW"], True) for _ in range(2)
 ] + [
     # power-down switch of the slow return, two single fingers as xmsf
     ("xmse", "pmos", None, "p", 2, 0.15, ["ENB"], ["VDD", "SRS"], False) for _ in range(2)
