@@ -144,3 +144,31 @@ def test_garbled_options_fail():
     for arguments in (["judged=0"], ["judged=4"], ["bursts=three"], ["prefix"], ["colour=red"], ["start=-5"], ["start=soon"]):
         with pytest.raises(BadInput):
             chain.options(arguments)
+
+
+def test_drooping_qout_is_judged_by_the_held_peak():
+    # QOUT ramps to its top in 100 ns and decays through the 1 us shunt
+    # until the reset at 499.95 ns, losing 1 - exp(-0.39495) = 32.6 % by
+    # 5 ns before it. PEAK holds the top plus 5 mV.
+    time, current, qout, peak, hit, reset = synthetic()
+    tops = []
+    for start, count in zip(BURSTS, (1, 2, 4)):
+        top = count * CELL * chain.NOMINAL_GAIN["sensitive"]
+        inside = (time >= start) & (time < start + 500e-9)
+        elapsed = time[inside] - start
+        ramp = np.minimum(1, elapsed / 100e-9)
+        decay = np.exp(-np.maximum(0, elapsed - 100e-9) / 1e-6)
+        qout[inside] = 0.46 + top * ramp * decay
+        peak[inside] = np.maximum.accumulate(qout[inside]) + 0.005
+        tops.append(top)
+    bursts = judge(time, current, qout, peak, hit, reset)
+
+    # swing of 250.8, 501.6 and 1003.2 mV
+    assert [burst.swing for burst in bursts] == pytest.approx(tops, rel=1e-3)
+    assert [burst.gain_error for burst in bursts] == pytest.approx([0, 0, 0], abs=0.005)
+    assert [burst.held_error for burst in bursts] == pytest.approx([0.005] * 3, abs=1e-4)
+    assert [burst.passed for burst in bursts] == [True] * 3
+
+    # QOUT itself has drooped by 81.8 mV in the first burst
+    before_reset = BURSTS[0] + 494.95e-9
+    assert chain.value_at(time, qout, before_reset) - 0.46 == pytest.approx(0.6737 * tops[0], rel=1e-3)

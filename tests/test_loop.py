@@ -30,6 +30,12 @@ def analytic_margin(frequency, gain):
     return 180 + np.degrees(np.angle(gain[index]))
 
 
+def shaped(frequency, magnitude, corners, phases):
+    """Loop gain of the given magnitude, its phase linear in log frequency between corners."""
+    phase = np.interp(np.log10(frequency), corners, phases)
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
 def write_loop(path, frequency, v_return, v_inject, i_vinj):
     lines = [" frequency v(x) v(x) v(y) v(y) i(vinj) i(vinj)"]
     for row in zip(frequency, v_return, v_inject, i_vinj):
@@ -93,3 +99,32 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
         loop.margin_of_file(CASES / "garbled_loop.txt")
     with pytest.raises(BadInput):
         loop.main(["pm_deg"])
+
+
+def test_worst_of_two_crossings_is_taken_in_either_order():
+    # |T| falls through 1 at 2 kHz and rises back through it at 200 kHz.
+    # The phase is flat around each crossing, so each margin is 180 plus it.
+    frequency = np.logspace(0, 7, 701)
+    magnitude = np.maximum(2e3 / frequency, frequency / 2e5)
+    corners = (0, 1, 2.5, 4, 5, 7)
+    worse_first = shaped(frequency, magnitude, corners, (0, 0, -155, -155, -120, -120))
+    worse_last = shaped(frequency, magnitude, corners, (0, 0, -120, -120, -155, -155))
+    assert loop.phase_margin(frequency, worse_first) == pytest.approx(25.0, abs=0.01)
+    assert loop.phase_margin(frequency, worse_last) == pytest.approx(25.0, abs=0.01)
+
+
+def test_worst_file_is_taken_first_or_last(tmp_path, monkeypatch, capsys):
+    # one crossing at 2 kHz each, margins of 70 and 20 degrees
+    frequency = np.logspace(0, 7, 701)
+    corners = (0, 1, 2.5, 7)
+    for name, phase in (("calm.txt", -110), ("ringing.txt", -160)):
+        gain = shaped(frequency, 2e3 / frequency, corners, (0, 0, phase, phase))
+        write_loop(tmp_path / name, frequency, *probe_vectors(2 * gain, 1e3, 1e3))
+    assert loop.margin_of_file(tmp_path / "calm.txt") == pytest.approx(70.0, abs=0.01)
+    assert loop.margin_of_file(tmp_path / "ringing.txt") == pytest.approx(20.0, abs=0.01)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    loop.main(["worse_first=ringing.txt,calm.txt", "worse_last=calm.txt,ringing.txt"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["worse_first"]) == pytest.approx(20.0, abs=0.01)
+    assert float(printed["worse_last"]) == pytest.approx(20.0, abs=0.01)
