@@ -9,9 +9,10 @@ CONFIG  := signoff/okelo_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/okelo_pulse_crossings.toml
 STARTUP   := signoff/startup/okelo_pulse_startup.toml
+RECORDS   := signoff/records/okelo_pulse_records.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup chain sipm pytest gds signoff crossings startup datasheet pending test clean
+.PHONY: setup chain sipm pytest gds signoff crossings startup records datasheet pending test clean
 
 # Python packages of the measurements, tests and layout script
 setup:
@@ -20,9 +21,11 @@ setup:
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
 	  $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check klayout
 
-# whole chain at the typical corner
-chain:
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+# whole chain at the typical corner, with the judgement of each burst
+chain: setup gds
+	@$(SIGNOFF) sim $(CONFIG) chain --corner tt; status=$$?; \
+	  cat build/signoff/okelo_pulse.sim.chain/spec/chain/tt/post.log || status=1; \
+	  exit $$status
 
 # charge and recovery of one SiPM microcell
 sipm:
@@ -62,6 +65,14 @@ startup: gds
 	  nice $(SIGNOFF) run -j 1 $(STARTUP); status=$$?; \
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	  $(PYTHON) doc/startup.py $(STARTUP) doc/startup.rst "$(SIGNOFF) run -j 1 $(STARTUP)" $$commit
+
+# gain budget, overload and range-change benches, outside CI
+records: gds
+	@echo "== signoff run $(RECORDS)"
+	@commit=$$(git describe --always --dirty --abbrev=12); \
+	  $(SIGNOFF) run -j $(JOBS) $(RECORDS); status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	  $(PYTHON) doc/records.py $(RECORDS) doc/records.rst "$(SIGNOFF) run -j $(JOBS) $(RECORDS)" $$commit
 
 # datasheet figures and table from a finished sign-off run
 RUN ?= build/signoff/okelo_pulse

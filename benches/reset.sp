@@ -6,9 +6,10 @@
 * The calibration run has no reset and no later cells.
 * Each range then takes two full-scale bursts: the first reset 0.1 us after
 * its burst, the second 2 us after, and both outputs are read 100 ns after
-* the reset ends. The first burst comes 1 us after the power-on reset, so
-* that the rest it is read against is settled (an earlier bench read it
-* 5 to 40 ns after the power-on reset, while QOUT still moved 0.1 V/us).
+* the reset ends, against QOUT's operating point. PEAK has no DC path, so
+* its rest is QOUT's. There is no power-on reset: any reset's release error
+* decays with the shunt (about 2 us sensitive, 30 us bright), so a rest read
+* after one is not the rest, and the reset clears whatever PEAK starts at.
 
 .include sipm.spice
 .include frontend.spice
@@ -20,18 +21,17 @@ vsup  vdd   0    {vdd}
 vcs   ks    0    {20 + vov_s + 0.4}
 vcb   kb    0    {20 + vov_b + 0.4}
 
-* power-on reset of the peak hold, then resets 0.1 us and 2 us after the bursts
-vrst  rstd  0    pwl(0 0 5n 0 6n {vdd} 55n {vdd} 56n 0
-+                    {late*1200n} 0 {late*1200n+1n} {vdd} {late*1200n+51n} {vdd} {late*1200n+52n} 0
-+                    {late*4100n} 0 {late*4100n+1n} {vdd} {late*4100n+51n} {vdd} {late*4100n+52n} 0)
+* resets 0.1 us and 2 us after the bursts
+vrst  rstd  0    pwl(0 0 {late*200n} 0 {late*200n+1n} {vdd} {late*200n+51n} {vdd} {late*200n+52n} 0
++                    {late*3100n} 0 {late*3100n+1n} {vdd} {late*3100n+51n} {vdd} {late*3100n+52n} 0)
 
 * sensitive range
-xss   ks    as   sipm t1=1100n t1b=2100n t2={cells > 1 ? 1104n : 9u} t2b=2104n t3={cells > 1 ? 1108n : 9u} t3b=2108n t4={cells > 1 ? 1112n : 9u} t4b=2112n
+xss   ks    as   sipm t1=100n t1b=1100n t2={cells > 1 ? 104n : 9u} t2b=1104n t3={cells > 1 ? 108n : 9u} t3b=1108n t4={cells > 1 ? 112n : 9u} t4b=1112n
 vams  as    ans  0
 xfs   ans   rstd qouts peaks hits vdd frontend range=0
 
 * bright range, 16 cells to each modelled one
-xsb   kb    ab   sipm t1=1100n t1b=2100n t2={cells > 1 ? 1104n : 9u} t2b=2104n t3={cells > 1 ? 1108n : 9u} t3b=2108n t4={cells > 1 ? 1112n : 9u} t4b=2112n mult=16
+xsb   kb    ab   sipm t1=100n t1b=1100n t2={cells > 1 ? 104n : 9u} t2b=1104n t3={cells > 1 ? 108n : 9u} t3b=1108n t4={cells > 1 ? 112n : 9u} t4b=1112n mult=16
 vamb  ab    anb  0
 xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 
@@ -40,11 +40,11 @@ xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 set num_threads=1
 
 * one cell
-tran 1n 1800n 0 4n
-meas tran one_base_s avg v(qouts) from=1000n to=1095n
-meas tran one_top_s  max v(qouts) from=1095n to=1800n
-meas tran one_base_b avg v(qoutb) from=1000n to=1095n
-meas tran one_top_b  max v(qoutb) from=1095n to=1800n
+tran 1n 500n 0 4n
+meas tran one_base_s avg v(qouts) from=0n to=95n
+meas tran one_top_s  max v(qouts) from=95n to=500n
+meas tran one_base_b avg v(qoutb) from=0n to=95n
+meas tran one_top_b  max v(qoutb) from=95n to=500n
 let vov_s_fs = 3*0.25/(one_top_s - one_base_s)
 let vov_b_fs = 3*0.25/(one_top_b - one_base_b)
 alterparam vov_s = $&vov_s_fs
@@ -53,52 +53,50 @@ alterparam cells = 4
 reset
 
 * four cells at full scale
-tran 1n 4400n 0 4n
-meas tran base_s1  avg v(qouts) from=1000n to=1095n
-meas tran top_s    max v(qouts) from=2095n to=4095n
-meas tran pbase_s1 avg v(peaks) from=1000n to=1095n
-meas tran q_s1     find v(qouts) at=1352n
-meas tran p_s1     find v(peaks) at=1352n
-meas tran base_s2  avg v(qouts) from=2000n to=2095n
-meas tran q_s2     find v(qouts) at=4252n
-meas tran p_s2     find v(peaks) at=4252n
-meas tran base_b1  avg v(qoutb) from=1000n to=1095n
-meas tran top_b    max v(qoutb) from=2095n to=4095n
-meas tran pbase_b1 avg v(peakb) from=1000n to=1095n
-meas tran q_b1     find v(qoutb) at=1352n
-meas tran p_b1     find v(peakb) at=1352n
-meas tran base_b2  avg v(qoutb) from=2000n to=2095n
-meas tran q_b2     find v(qoutb) at=4252n
-meas tran p_b2     find v(peakb) at=4252n
-meas tran vsum_s0  avg v(xfs.xfe.xdut.vsum) from=1000n to=1095n
-meas tran vsum_s1  max v(xfs.xfe.xdut.vsum) from=1252n to=1352n
-meas tran vsum_s2  min v(xfs.xfe.xdut.vsum) from=1252n to=1352n
-meas tran vsum_b0  avg v(xfb.xfe.xdut.vsum) from=1000n to=1095n
-meas tran vsum_b1  max v(xfb.xfe.xdut.vsum) from=1252n to=1352n
-meas tran vsum_b2  min v(xfb.xfe.xdut.vsum) from=1252n to=1352n
-meas tran anode_s0 avg v(ans) from=1000n to=1095n
-meas tran anode_s1 find v(ans) at=1252n
-meas tran anode_b0 avg v(anb) from=1000n to=1095n
-meas tran anode_b1 find v(anb) at=1252n
-meas tran sum_b0   avg v(xfb.xfe.xdut.sum) from=1000n to=1095n
-meas tran sum_b1   max v(xfb.xfe.xdut.sum) from=1095n to=1200n
-meas tran sum_b2   min v(xfb.xfe.xdut.sum) from=1095n to=1200n
+tran 1n 3260n 0 4n
+meas tran rest_s   avg v(qouts) from=0n to=95n
+meas tran top_s    max v(qouts) from=1095n to=3095n
+meas tran q_s1     find v(qouts) at=352n
+meas tran p_s1     find v(peaks) at=352n
+meas tran base_s2  avg v(qouts) from=1000n to=1095n
+meas tran q_s2     find v(qouts) at=3252n
+meas tran p_s2     find v(peaks) at=3252n
+meas tran rest_b   avg v(qoutb) from=0n to=95n
+meas tran top_b    max v(qoutb) from=1095n to=3095n
+meas tran q_b1     find v(qoutb) at=352n
+meas tran p_b1     find v(peakb) at=352n
+meas tran base_b2  avg v(qoutb) from=1000n to=1095n
+meas tran q_b2     find v(qoutb) at=3252n
+meas tran p_b2     find v(peakb) at=3252n
+meas tran vsum_s0  avg v(xfs.xfe.xdut.vsum) from=0n to=95n
+meas tran vsum_s1  max v(xfs.xfe.xdut.vsum) from=252n to=352n
+meas tran vsum_s2  min v(xfs.xfe.xdut.vsum) from=252n to=352n
+meas tran vsum_b0  avg v(xfb.xfe.xdut.vsum) from=0n to=95n
+meas tran vsum_b1  max v(xfb.xfe.xdut.vsum) from=252n to=352n
+meas tran vsum_b2  min v(xfb.xfe.xdut.vsum) from=252n to=352n
+meas tran anode_s0 avg v(ans) from=0n to=95n
+meas tran anode_s1 find v(ans) at=252n
+meas tran anode_b0 avg v(anb) from=0n to=95n
+meas tran anode_b1 find v(anb) at=252n
+meas tran sum_b0   avg v(xfb.xfe.xdut.sum) from=0n to=95n
+meas tran sum_b1   max v(xfb.xfe.xdut.sum) from=95n to=200n
+meas tran sum_b2   min v(xfb.xfe.xdut.sum) from=95n to=200n
 
 let swing_sensitive_v = top_s - base_s2
 let swing_bright_v = top_b - base_b2
 
-* worst of the early and the late reset, both against the settled rest value
-let early = abs(q_s1 - base_s1)
-let late = abs(q_s2 - base_s1)
+* worst of the early and the late reset, both against QOUT's operating point
+let early = abs(q_s1 - rest_s)
+let late = abs(q_s2 - rest_s)
 let integrator_sensitive_mv = 1e3*(early + late + abs(early - late))/2
-let early = abs(q_b1 - base_b1)
-let late = abs(q_b2 - base_b1)
+let early = abs(q_b1 - rest_b)
+let late = abs(q_b2 - rest_b)
 let integrator_bright_mv = 1e3*(early + late + abs(early - late))/2
-let early = abs(p_s1 - pbase_s1)
-let late = abs(p_s2 - pbase_s1)
+let early = abs(p_s1 - rest_s)
+let late = abs(p_s2 - rest_s)
 let peak_sensitive_mv = 1e3*(early + late + abs(early - late))/2
-let early = abs(p_b1 - pbase_b1)
-let late = abs(p_b2 - pbase_b1)
+let early = abs(p_b1 - rest_b)
+let late = abs(p_b2 - rest_b)
 let peak_bright_mv = 1e3*(early + late + abs(early - late))/2
 
 * VSUM's largest excursion in the 100 ns after the first release

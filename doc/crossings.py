@@ -83,6 +83,42 @@ def paragraph(*sentences):
     return textwrap.wrap(" ".join(sentences), 79) + [""]
 
 
+def extracted_blocks(config, folder):
+    """The blocks that the run took from an extraction, and the others."""
+    extracted = sorted(path.name.removesuffix(".spice") for path in (folder / "netlists").glob("*.spice")
+                       if not path.name.endswith(".schematic.spice"))
+    return extracted, [cell for cell in config["library"]["cells"] if cell not in extracted]
+
+
+def extracted_source(config, folder):
+    extracted, others = extracted_blocks(config, folder)
+    if extracted:
+        return (f"The figures come from the extracted {' and '.join(extracted)} and from the"
+                f" schematic of the other blocks ({', '.join(others)}).")
+    return f"The figures come from the schematic of every block ({', '.join(others)})."
+
+
+def row_table(config, report, values):
+    """Each row's figures at every corner with its status, and a line for each row that did not pass."""
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    table, misses = [], []
+    for row in config["spec"]:
+        found = [values.get((row["name"], corner["name"]), []) for corner in config["corner"]]
+        item = items.get(row["name"], {"status": "not run", "text": "the report holds no item for this row"})
+        table.append([row["name"], limit_text(row), row.get("unit", "")]
+                     + [cell_text(row, values_found) for values_found in found] + [item["status"]])
+        if item["status"] != "pass":
+            misses.append(f"- {row['name']}: {item['text']}")
+    return table, misses
+
+
+def verdict_text(report, misses, where):
+    if misses:
+        return paragraph(f"The run ended SIGNOFF {report['verdict']}. Each row that did not pass is listed",
+                         "below with the run's own line for it.") + misses
+    return paragraph(f"The run ended SIGNOFF {report['verdict']}, and every row held at every {where}.")
+
+
 def condition_text(at):
     units = {"temp": " C", "vdd": " V"}
     return " and ".join("/".join(f"{value:g}{units.get(key, '')}" for value in values) for key, values in at.items())
@@ -92,31 +128,13 @@ def write(config_path, output, command, commit):
     config, report, values, folder = read_run(config_path)
     corners = config["corner"]
     rows = config["spec"]
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-
-    # blocks that the run took from an extraction
-    extracted = sorted(path.name.removesuffix(".spice") for path in (folder / "netlists").glob("*.spice")
-                       if not path.name.endswith(".schematic.spice"))
-    others = [cell for cell in config["library"]["cells"] if cell not in extracted]
-    if extracted:
-        source = (f"The figures come from the extracted {' and '.join(extracted)} and from the"
-                  f" schematic of the other blocks ({', '.join(others)}).")
-    else:
-        source = f"The figures come from the schematic of every block ({', '.join(others)})."
+    source = extracted_source(config, folder)
 
     # corner table
     corner_rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
                     PASSIVES[corner.get("res")], PASSIVES[corner.get("cap")]] for corner in corners]
 
-    # figure table
-    figure_rows, misses = [], []
-    for row in rows:
-        found_by_corner = [values.get((row["name"], corner["name"]), []) for corner in corners]
-        item = items.get(row["name"], {"status": "not run", "text": "the report holds no item for this row"})
-        figure_rows.append([row["name"], limit_text(row), row.get("unit", "")]
-                           + [cell_text(row, found) for found in found_by_corner] + [item["status"]])
-        if item["status"] != "pass":
-            misses.append(f"- {row['name']}: {item['text']}")
+    figure_rows, misses = row_table(config, report, values)
     fixed = [f"{row['name']} at {condition_text(row['at'])}" for row in rows if "at" in row]
 
     text = [
@@ -150,12 +168,7 @@ def write(config_path, output, command, commit):
         "==========",
         "",
     ]
-    if misses:
-        text += paragraph(f"The run ended SIGNOFF {report['verdict']}. Each row that did not pass is listed",
-                          "below with the run's own line for it.")
-        text += misses
-    else:
-        text += paragraph(f"The run ended SIGNOFF {report['verdict']}, and every row held at every crossing corner.")
+    text += verdict_text(report, misses, "crossing corner")
     Path(output).write_text("\n".join(text).rstrip() + "\n")
 
 

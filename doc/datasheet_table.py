@@ -57,10 +57,11 @@ def number(value):
 
 
 def limit(spec):
+    """The specification's own digits, which three figures would round (39.95 to 40)."""
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
-        return f"{number(low)} to {number(high)}"
-    return f"at least {number(low)}" if low is not None else f"at most {number(high)}"
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
 def source(folder, spec):
@@ -103,7 +104,8 @@ def main(folder, run_name):
             continue
         points = measured[name]
         numbers = [value for _, value in points]
-        typical = [value for where, value in points if where == "tt"]
+        # A row with a fixed condition (droop at 125 C) is typical at tt under it.
+        typical = [value for where, value in points if where.split()[0] == "tt" and "sample" not in where]
         state = "stretch" if spec.get("stretch") else ("open" if name in open_rows else "met")
         lines += [
             f"   * - {name}",
