@@ -19,7 +19,7 @@ vrst   rstsrc  0       0
 rrst   rstsrc  rst     1k
 vhit   hitsrc  0       0
 rhit   hitsrc  hit     1k
-xctl   rng_in en rst hit rng rngb eni enb rsti rstib frz frzb VDD 0 control
+xctl   rng_in en rst hit rng rngb eni enb rsti rstib frz frzb vbh VDD 0 control
 xdut   SUM SUM QOUT QOUT vsum vbn vbp vbh rng rngb rsti rstib frz frzb VDD 0 charge_integrator
 isink  SUM     0       125n
 csink  SUM     0       120f
@@ -41,7 +41,7 @@ vrange rngd   0      {range*vdd}
 rrange rngd   rng    1k
 ven    end    0      {vdd}
 ren    end    en     1k
-xctl   rng    en     0      0      rngi   rngib  eni    enb    rsti   rstib  frz    frzb   VDD 0 control
+xctl   rng    en     0      0      rngi   rngib  eni    enb    rsti   rstib  frz    frzb   vbh VDD 0 control
 xbias  ibias  eni    enb    vbn    vbp    vbh    van    vsum   VDD    0      bias_gen
 xdut   ANODE  ANODE  slow   fast   van    vbn    vbp    vbh    rngi   rngib  eni    enb    VDD    0 input_mirror
 eslow  held   0      vsum   0      1

@@ -20,7 +20,7 @@ vrange range   0       0
 vhit   hit     0       0
 rrst   rstsrc  rst     1k
 vrst   rstsrc  0       pwl(0 0 10n 0 11n {vdd} 150n {vdd} 151n 0)
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
 
 * ---------------------------------------------------------------------------
 * Droop: one full-scale CR-RC pulse on VSUM

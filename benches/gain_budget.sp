@@ -16,7 +16,7 @@
 * two equal apart from the probe.
 .subckt okelo_pulse ANODE IBIAS VTH RANGE EN RST QOUT PEAK HIT VDD VSS
 xbias IBIAS ENI ENB VBN VBP VBH VAN VSUM VDD VSS bias_gen
-xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VDD VSS control
+xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VBH VDD VSS control
 xin   ANODE ANODE SLOW FAST VAN VBN VBP VBH RNG RNGB ENI ENB VDD VSS input_mirror
 vslow SUM SLOW 0
 xfs   FAST F VBN VDD VSS fast_shaper

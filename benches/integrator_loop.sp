@@ -23,7 +23,7 @@ vrst   rstsrc  0       dc 0
 rrst   rstsrc  rst     1k
 vhit   hitsrc  0       dc 0
 rhit   hitsrc  hit     1k
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
 .csparam supply = {vdd}
 
 * ---------------------------------------------------------------------------

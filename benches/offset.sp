@@ -12,7 +12,7 @@ cbias ibias 0   1p
 ven   en    0   {vdd}
 vlow  low   0   0
 xbias ibias eni enb vbn vbp vbh van vsum vdd 0 bias_gen
-xctl  low en low low rng rngb eni enb rsti rstib frz frzb vdd 0 control
+xctl  low en low low rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
 
 * threshold from a filtered DAC
 vthr  vthd  0   {vth}

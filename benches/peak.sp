@@ -23,7 +23,7 @@ vrst   rstsrc  0       pwl(0 {vdd} 150n {vdd} 151n 0
 +                          800n 0 801n {vdd} 861n {vdd} 862n 0
 +                          1200n 0 1201n {vdd} 1261n {vdd} 1262n 0
 +                          1600n 0 1601n {vdd} 1661n {vdd} 1662n 0)
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
 
 * ---------------------------------------------------------------------------
 * QOUT stimulus, CR-RC pulses on VSUM

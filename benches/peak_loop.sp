@@ -19,7 +19,7 @@ vrange range   0       0
 vhit   hit     0       0
 vrst   rstsrc  0       0
 rrst   rstsrc  rst     1k
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
 
 * ---------------------------------------------------------------------------
 * Tracking point: QOUT at VB + 0.5 V

@@ -48,6 +48,24 @@ let anode_sensitive_mv = 1e3*abs(anode_s1 - anode_s0)
 let anode_bright_mv = 1e3*abs(anode_b1 - anode_b0)
 print rest_sensitive_mv rest_bright_mv anode_sensitive_mv anode_bright_mv
 
+* wake reset release, sensitive front end
+let unmeasured = -1e30
+let en_rise    = unmeasured
+let rsti_fall  = unmeasured
+let half       = v(vdd)[0]/2
+meas tran en_rise   when v(xfs.en)=$&half        rise=1 td=2000n
+meas tran rsti_fall when v(xfs.xdut.rsti)=$&half fall=1 td=2200n
+if en_rise = unmeasured
+  echo "Error: measure en_rise failed"
+  quit 1
+end
+if rsti_fall = unmeasured
+  echo "Error: measure rsti_fall failed"
+  quit 1
+end
+let release_us = 1e6*(rsti_fall - en_rise)
+print release_us
+
 wrdata wake_sensitive.txt i(vams) v(qouts) v(peaks) v(hits) v(rstd)
 wrdata wake_bright.txt    i(vamb) v(qoutb) v(peakb) v(hitb) v(rstd)
 .endc

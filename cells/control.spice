@@ -24,7 +24,7 @@ xmnb Y  B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xmnc Y  C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends control_nor3
 
-.subckt control RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VDD VSS
+.subckt control RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VBH VDD VSS
 
 * range and enable buffers
 xi1 RANGE RNGB VDD VSS control_inv
@@ -33,15 +33,47 @@ xi3 EN    ENB  VDD VSS control_inv
 xi4 ENB   ENI  VDD VSS control_inv
 
 * wake-up timer
-* After EN rises the internal reset is held for about 1 us at tt (1.3 us at
-* ss with res and cap high), while VBN and VBP recharge through their filters
-* and the anode servo settles. An RC is used because it needs no bias line
-* that is itself waking up.
-xmtp tset  ENB   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off while disabled
-xrt  tset  tcap  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=262                                 $ 1.5 MOhm
-xct  tcap  VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                         $ 1 pF
-xmtn tcap  ENB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ clears the timer
-xi7  tcap  wake  VDD VSS control_inv
+* After EN rises the internal reset is held for about 1 us, while VBN and VBP
+* recharge through their filters and the anode servo settles. The capacitor
+* charges from a copy of IBIAS up to VDD/3, so the time goes as C*VDD/(3*I)
+* and the MIM's corner is partly offset by the supply of the same corner.
+
+* VBH copy, never switched
+* A source on VBH that switched kicked the line by 13 mV at each edge, and
+* VBH feeds the holder and the SUM return, so this copy carries a constant
+* current into local lines instead. It is five devices of the reference's
+* size in series, because a single narrow device read 11 to 37% high.
+xmt1 stack1  VBH     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 0.9 uA, self-cascoded
+xmt2 stack2  VBH     stack1  VDD  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmt3 stack3  VBH     stack2  VDD  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmt4 stack4  VBH     stack3  VDD  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmt5 line_n  VBH     stack4  VDD  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmtd line_n  line_n  VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtm line_p  line_n  VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtq line_p  line_p  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt for headroom at ss_cold
+
+* timing capacitor, cleared while disabled
+xmtk source  line_p  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmts tcap    ENB     source  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct  tcap    VSS     sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                             $ 1.5 pF
+xmtn tcap    ENB     VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* threshold at VDD/3
+* The divider is res_high_po, which the kit models as a linear resistor. With
+* xhigh_po here the wake bench's transient operating point at ss_cold failed
+* in source stepping, and the fallback started the sensitive QOUT at VDD.
+xrt1 VDD     divider VSS     sky130_fd_pr__res_high_po  w=0.35 l=330                                      $ 330 kOhm each, 1.8 uA
+xrt2 divider threshold VSS   sky130_fd_pr__res_high_po  w=0.35 l=330
+xrt3 threshold VSS   VSS     sky130_fd_pr__res_high_po  w=0.35 l=330
+
+* comparator, low while the capacitor is below the threshold
+* A PMOS pair, because VDD/3 is too low for an NMOS pair over its tail.
+xmc5 tail    line_p  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc1 mirror  tcap    tail    VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2 compare threshold tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc3 mirror  mirror  VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4 compare mirror  VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi7  compare wake    VDD     VSS  control_inv
 
 * reset, held while disabled and while waking
 xg1 RST   wake  ENB  RSTIB VDD VSS control_nor3

@@ -6,7 +6,7 @@
 
 * bias and control
 xbias IBIAS ENI ENB VBN VBP VBH VAN VSUM VDD VSS bias_gen
-xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VDD VSS control
+xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VBH VDD VSS control
 
 * fast path
 xin   ANODE ANODE SUM FAST VAN VBN VBP VBH RNG RNGB ENI ENB VDD VSS input_mirror

@@ -608,3 +608,61 @@ The plan's review (design review, D9) showed that with an offset constant
 taken off after saturation, an over-range pulse read as a valid code. WIDTH
 now reads 255 whenever the counter saturated; the testbench's saturation
 case with OFFSET = 3 expects 255 (logic bench, failures = 0).
+
+39. Wake-up timer on a fixed current
+====================================
+
+The wake-up reset was timed by 1.5 MOhm of xhigh_po into a 1 pF MIM, read by
+an inverter, so its length followed the resistor's and the capacitor's
+corners as well as the inverter's threshold. The wake bench now prints
+release_us, the time from EN's rise at the pin to RSTI falling through
+VDD/2 in the sensitive front end. With the RC timer it read 1.32 us at tt
+and 1.94 us at ss_hot, where a burst 1.5 us after EN rose still met the
+reset. ngspice drops the poly resistor's temperature coefficient, which
+would have added about 0.3 us at ss_cold.
+
+The capacitor (1.5 pF) is now charged by a copy of IBIAS and compared with
+VDD/3 from a divider of three equal resistors, so the time goes as C VDD/(3 I)
+and the MIM's high corner meets the low supply of the same corner. The copy
+is taken from VBH by five devices of the reference's size in series and
+carried into local NMOS and PMOS lines, and it is never switched. A source
+on VBH switched at EN's rise kicked VBH by 13 mV, and a single narrow copy
+read 11 to 37% above its ratio (short schematic decks of bias_gen and
+control). While EN is low the capacitor is held at VSS and the reset stays
+asserted. With EN tied high, the reset is still released at about 1 V of a
+10 us supply ramp (short deck, tt). The same short decks put the release
+0.94 to 1.10 us after EN at the five corners, where VBN and VBP settle
+within 2 mV 0.45 to 0.86 us after EN, and 0.81 to 1.26 us with each process
+corner taken at the other supply and at sf and fs.
+
+The first divider was xhigh_po. With it the wake bench's operating point at
+ss_cold failed in source stepping, and ngspice's fallback started the
+sensitive QOUT at VDD, so one burst failed. The divider is now res_high_po,
+which the kit models as a linear resistor, and every run below found its
+operating point by source stepping.
+
+The table gives the wake bench's figures before and after the change
+(``signoff sim`` of the wake bench at each corner, extracted input mirror
+and integrator, the other blocks as schematics).
+
+=================================== ======= ======= ======= ======= =======
+Figure                              tt      ss_cold ss_hot  ff_cold ff_hot
+=================================== ======= ======= ======= ======= =======
+Release (us), RC timer              1.316   1.674   1.937   0.909   1.007
+Release (us), fixed current         0.998   1.082   1.039   0.945   0.944
+Bursts passed, RC timer             2       2       2       2       2
+Bursts passed, fixed current        2       2       2       2       2
+Sensitive rest (mV), RC timer       34.30   9.38    0.87    68.52   7.40
+Sensitive rest (mV), fixed current  52.19   26.85   22.34   68.54   17.86
+Bright rest (mV), RC timer          0.87    0.67    1.23    5.29    1.70
+Bright rest (mV), fixed current     2.91    1.45    0.21    5.71    0.73
+=================================== ======= ======= ======= ======= =======
+
+The sensitive rest reads higher because the release now comes earlier.
+QOUT steps by about 10 mV at the release and then climbs by about 40 mV/us
+at tt and 35 mV/us at ss_cold, on the same course whether the release comes
+at 1.0 or 1.3 us, and the rest is read 1.9 us after EN rose. With the RC
+timer at ss_hot the release fell inside that reading, so its 0.87 mV was
+read under the reset. The climb is the release state of note 26 and is not
+changed here. With the new timer the power bench at tt read 0.510 mW and
+the chain bench at tt passed all six bursts.
