@@ -10,7 +10,8 @@ cases through it at the worst corner. The table below keeps each finding
 with its severity, the fix that went into the plan, and the bench that
 covers it with what the bench showed. Results in this section are from the
 first chain's sign-off run on the schematic, before the anode loop was
-rebuilt; the current figures are in the README (section 2).
+rebuilt, unless a row names section 8's run; the current figures are in the
+README (section 2).
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +57,8 @@ rebuilt; the current figures are in the README (section 2).
      - gain_bright with the bank built from 85 fF units misses at cap high.
      - serious
      - Switched 1.275 pF as large plates; mirror systematic error under 1%.
-     - gain bench in both ranges at every corner; the extracted core is not
-       drawn yet (pending).
+     - gain bench in both ranges at every corner, on the extracted core:
+       {{gain_bright_range}} uV/fC over the corners (section 8's run).
    * - 5
      - Integrator output stage budgeted at 60 uA cannot carry the bright
        full-scale slope and its load.
@@ -83,8 +84,9 @@ rebuilt; the current figures are in the README (section 2).
      - Baseline holder winds up during long resets or while disabled.
      - major
      - Holder frozen while RST is high or EN is low.
-     - holder_loop 56 degrees at tt; the EN wake-up bench and the model's
-       train record are not built yet (pending).
+     - holder_loop 56 degrees at tt in the first chain's run; the wake bench
+       is built (section 3, finding 12); the model's pulse-train record is
+       not made yet (pending, pulse_train_holder).
    * - 9
      - Iq of 5 uA makes too much shot noise for the 3 fC stretch row.
      - minor
@@ -97,7 +99,8 @@ rebuilt; the current figures are in the README (section 2).
      - minor
      - Shunt of about 23 MOhm in ten sections.
      - gain bench at ff_hot; the hand analysis with the kit's temperature
-       coefficient is not written yet.
+       coefficient is in the design notes (Shunt time constant): tau_f of
+       2.17 us at ff_hot in the model bench of the run at 81e5ec4.
 
 2. Cases from the second review
 ===============================
@@ -119,21 +122,28 @@ and where it stands.
        pulses, so a 1.5 us pulse train reads about 40% low.
      - The control cell latches the freeze on HIT's rising edge and releases
        it when RST falls (freeze = RST or held, held set by HIT).
-     - fixed in the circuit; the pulse-train record from the holder's
-       periodic steady state waits for the model (pending).
+     - The latch was later replaced by a stateless freeze from a comparator
+       (section 4, finding 20); the pulse-train record from the holder's
+       periodic steady state is not made yet (pending, pulse_train_holder).
    * - 2
      - Charge along the distributed 23 MOhm shunt survives a 50 ns reset and
        keeps moving QOUT after release.
      - The shunt is ten 2.3 MOhm sections, each tap tied to QOUT by its own
        switch during reset; the reset bench runs RST 0.1 us and 2 us after
        the pulse.
-     - fixed for the shunt: 2 mV and 0.3 mV with RST 2 us after. The
-       0.1 us case misses for a different cause (design note 13), listed.
+     - The taps are cleared, but the reading 100 ns after a reset 2 us
+       after the pulse still misses: {{late_range}} against QOUT's operating
+       point in section 8's run, and it sets the sensitive figure at
+       {{late_corners}}. The 2 mV and 0.3 mV first read here came from the
+       first chain's circuit.
    * - 3
      - The anode loop's margin is checked only at idle, where it is best.
      - input_loop reports the worst margin over 0, 60 uA (sensitive) and
        1 mA (bright); the amplifier was compensated for that range.
-     - fixed: 59, 89 and 94 degrees at tt; idle is the worst point.
+     - input_loop takes the worst of seven points (idle, 60 uA and 1 mA,
+       with 4 pF and with the chain's anode load): {{input_loop_range}} degrees
+       over the corners in section 8's run. The 59, 89 and 94 degrees first
+       read here came from the first anode loop, before design note 14.
    * - 4
      - Gain and model rows never see the extracted core, so layout coupling
        can move gain_bright under its limit unseen.
@@ -141,8 +151,11 @@ and where it stands.
        instantiate the extracted input_mirror and charge_integrator together
        and fail if either netlist is missing.
      - built: the models configuration gives both drawn blocks their
-       layout key, so every bench, gain included, simulates the two
-       extractions together, and a missing GDS fails the run.
+       layout key, so every bench that contains them (chain, gain, inl,
+       reset, wake, noise, power, the anode, integrator and holder loops and
+       the model) simulates the two extractions together, and a missing GDS
+       fails the run. The comparator, droop, offset, peak and peak loop
+       benches contain neither drawn block and simulate schematics only.
    * - 5
      - The linearity and reset benches apply fixed charges, which stop near
        0.78 V at ss_cold.
@@ -196,9 +209,9 @@ a row says otherwise.
      - Gain spread over corners larger than the MIM alone explains.
      - major
      - Feedback capacitors set for the extracted wiring so that tt sits at
-       0.76 mV/fC and 47 uV/fC; a gain budget from block runs is being
-       built (pending).
-     - gain bench: 0.669 to 0.847 mV/fC and 40.8 to 53.1 uV/fC over the corners, all met, after the feedback unit was recentred (design note 35); the gain budget closes within 0.05% (bright) and 0.67 to 1.18% (sensitive).
+       0.76 mV/fC and 47 uV/fC; a gain budget from block runs (gain_budget
+       bench, now run by make records).
+     - gain bench in section 8's run: {{gain_sensitive_range}} mV/fC and {{gain_bright_range}} uV/fC over the corners, all met; the gain budget closes within {{budget_closure}} (records run, doc/records.rst).
    * - 15
      - Held peak 37.9 mV at ff_hot, because the charger's dead zone grows
        with DIBL.
@@ -259,7 +272,7 @@ are below.
      - Stateless freeze, limited to about 30 us (design note 16), holder
        started from the operating point; the supply-ramp start-up is a make
        target outside CI.
-     - every bench starts from its operating point; the supply-ramp record (make startup) settles in 6.8 ms at tt and not within 10 ms in the bright range at ss_cold (pending).
+     - every bench starts from its operating point; the supply-ramp record (make startup at fddd036, doc/startup.rst) settles in 7.1 ms (sensitive) and 7.3 ms (bright) at tt and 8.7 and 9.1 ms at ss_cold, against 2 ms aimed at (pending, supply_ramp_startup).
    * - 21
      - function_corners inherits the MIM spread, and the first burst came
        45 ns after the power-on reset.
@@ -307,7 +320,9 @@ reported seven faults. The table gives each with what was done.
      - critical
      - Reference taken from VSUM through 1 MOhm onto a local 1 pF, and a
        common-source gain stage before the logic (design note 17).
-     - gain bench: 0.751 mV/fC at tt, 0.669 to 0.839 over the corners.
+     - gain bench in section 8's run: {{gain_sensitive_tt}} mV/fC at tt,
+       {{gain_sensitive_range}} over the corners (0.751 and 0.669 to 0.839
+       when this was first mended).
    * - R2
      - At ff_hot the comparator's output could not reach a logic level and
        the operating point had three solutions, one with QOUT at VDD.
