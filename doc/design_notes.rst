@@ -609,41 +609,6 @@ taken off after saturation, an over-range pulse read as a valid code. WIDTH
 now reads 255 whenever the counter saturated; the testbench's saturation
 case with OFFSET = 3 expects 255 (logic bench, failures = 0).
 
-<<<<<<< HEAD
-40. Reset bench read against the operating point
-================================================
-
-The reset bench read the rest 1 us after a power-on reset (note 33), but a
-reset's release error decays with the shunt (about 2 us sensitive, 30 us
-bright), so that rest was itself 4.8 mV below QOUT's operating point at tt
-and the early and late readings were compared with a level the circuit was
-still leaving. The bench now has no power-on reset. Each range starts from
-its operating point, the rest is QOUT's average over the 95 ns before the
-first burst, and both QOUT and PEAK are read against it (PEAK has no DC
-path, so its rest is QOUT's, and the first reset clears whatever it starts
-at). The bursts keep their spacing, 1 us earlier, and the calibration run
-ends 400 ns after its one cell, where the largest peak came 248 ns after it
-(bright, ss_cold). signoff sim of the old and the new bench at tt and
-ss_cold on the same circuit (extracted mirror and integrator, schematic
-elsewhere) gave the figures below.
-
-==============================  =======  =======  ===========  ===========
-Figure (mV)                     tt, old  tt, new  ss_cold,     ss_cold,
-                                                  old          new
-==============================  =======  =======  ===========  ===========
-reset.integrator_sensitive_mv   9.6      4.7      21.4         18.1
-reset.integrator_bright_mv      8.9      10.6     7.0          9.5
-reset.peak_sensitive_mv         1.4      4.6      5.9          2.3
-reset.peak_bright_mv            1.8      5.3      1.4          4.4
-==============================  =======  =======  ===========  ===========
-
-Against the operating point the bright range misses at tt, as the rows'
-meaning requires, and the held-peak rows, which before read PEAK against its
-own level after the power-on reset, still hold. A run of the new bench at
-ss_cold took 2.4 CPU-minutes against about 2.9 for the old one, and the tt run
-with its ten mismatch samples took 27.8 CPU-minutes, four runs at a time. Sample
-9 still stops with an ngspice value out of range.
-=======
 39. Wake-up timer on a fixed current
 ====================================
 
@@ -701,4 +666,37 @@ timer at ss_hot the release fell inside that reading, so its 0.87 mV was
 read under the reset. The climb is the release state of note 26 and is not
 changed here. With the new timer the power bench at tt read 0.510 mW and
 the chain bench at tt passed all six bursts.
->>>>>>> wake-timer
+
+40. Reset bench read against the operating point
+================================================
+
+The reset bench read the rest 1 us after a power-on reset (note 33), but a
+reset's release error decays with the shunt (about 2 us sensitive, 30 us
+bright), so that rest was itself 4.8 mV below QOUT's operating point at tt
+and the early and late readings were compared with a level the circuit was
+still leaving. The bench now has no power-on reset. Each range starts from
+its operating point, the rest is QOUT's average over the 95 ns before the
+first burst, and both QOUT and PEAK are read against it (PEAK has no DC
+path, so its rest is QOUT's, and the first reset clears whatever it starts
+at). The bursts keep their spacing, 1 us earlier, and the calibration run
+ends 400 ns after its one cell, where the largest peak came 248 ns after it
+(bright, ss_cold). signoff sim of the old and the new bench at tt and
+ss_cold on the same circuit (extracted mirror and integrator, schematic
+elsewhere) gave the figures below.
+
+==============================  =======  =======  ===========  ===========
+Figure (mV)                     tt, old  tt, new  ss_cold,     ss_cold,
+                                                  old          new
+==============================  =======  =======  ===========  ===========
+reset.integrator_sensitive_mv   9.6      4.7      21.4         18.1
+reset.integrator_bright_mv      8.9      10.6     7.0          9.5
+reset.peak_sensitive_mv         1.4      4.6      5.9          2.3
+reset.peak_bright_mv            1.8      5.3      1.4          4.4
+==============================  =======  =======  ===========  ===========
+
+Against the operating point the bright range misses at tt, as the rows'
+meaning requires, and the held-peak rows, which before read PEAK against its
+own level after the power-on reset, still hold. A run of the new bench at
+ss_cold took 2.4 CPU-minutes against about 2.9 for the old one, and the tt run
+with its ten mismatch samples took 27.8 CPU-minutes, four runs at a time. Sample
+9 still stops with an ngspice value out of range.
