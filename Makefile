@@ -67,6 +67,8 @@ startup: gds
 	  $(PYTHON) doc/startup.py $(STARTUP) doc/startup.rst "$(SIGNOFF) run -j 1 $(STARTUP)" $$commit
 
 # gain budget, overload and range-change benches, outside CI
+# As for the crossings, a run that ends FAIL still writes its section, misses
+# included, and only a run that left no report stops the target.
 records: gds
 	@echo "== signoff run $(RECORDS)"
 	@commit=$$(git describe --always --dirty --abbrev=12); \

@@ -82,6 +82,14 @@ meas tran sum_b0   avg v(xfb.xfe.xdut.sum) from=0n to=95n
 meas tran sum_b1   max v(xfb.xfe.xdut.sum) from=95n to=200n
 meas tran sum_b2   min v(xfb.xfe.xdut.sum) from=95n to=200n
 
+* A failed source stepping falls back to another operating point (QOUT at
+* VDD in one mismatch sample at ss_hot), and both runs must start from one.
+let moved_s = abs(rest_s - one_base_s)
+let moved_b = abs(rest_b - one_base_b)
+if moved_s > 1e-3 | moved_b > 1e-3
+  echo "Error: the full-scale run started from another operating point than the calibration"
+end
+
 let swing_sensitive_v = top_s - base_s2
 let swing_bright_v = top_b - base_b2
 

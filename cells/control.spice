@@ -56,7 +56,7 @@ xmtq line_p  line_p  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0
 xmtk source  line_p  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmts tcap    ENB     source  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xct  tcap    VSS     sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                             $ 1.5 pF
-xmtn tcap    ENB     VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtn tcap    ENB     VSS     VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ clears 1.5 pF within 2 ns, before VBN empties
 
 * threshold at VDD/3
 * The divider is res_high_po, which the kit models as a linear resistor. With

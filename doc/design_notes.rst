@@ -700,3 +700,17 @@ own level after the power-on reset, still hold. A run of the new bench at
 ss_cold took 2.4 CPU-minutes against about 2.9 for the old one, and the tt run
 with its ten mismatch samples took 27.8 CPU-minutes, four runs at a time. Sample
 9 still stops with an ngspice value out of range.
+
+41. Short EN pulse released the wake-up reset
+=============================================
+
+A review deck of bias_gen and control alone dropped EN for 2 to 20 ns after
+the timer had charged. ENB emptied VBN within about 4 ns, but the 0.42 um
+clear device left the 1.5 pF timing capacitor above VDD/3 (1.05 V at tt
+after 6 ns, 0.81 V at ss_cold after 10 ns), so the reset was released about
+1 ns after EN rose again, with VBN at 1 mV and VBP near VDD, and both HIT
+outputs fired without light in a whole-chip deck at tt. The clear device is
+now 5 um wide and empties the capacitor within about 2 ns. The same decks
+with a 10 ns pulse at ss_cold, an 18 ns pulse at ss_cold and a 4 ns pulse at
+tt released the reset 1.10, 1.10 and 1.01 us after EN rose again, as after a
+long disable.
