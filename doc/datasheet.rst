@@ -79,7 +79,10 @@ digitizer logic ``pulse_width`` are listed below.
 3. Operating conditions
 =======================
 
-The figures hold over the corners below, which are the sign-off corners.
+The sign-off corners are listed below. A row of section 4 is run at every
+one of them unless its limit names fewer (the main function at typical alone,
+the power at tt, the mismatch samples at tt, and the logic rows, which no
+corner reaches), and a row marked open misses at one corner or more.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +179,8 @@ The feedback unit sits in the centre of a 3 x 3 array of dummies inside a
 frame of four plates that form the bright range's part, and the mirror's
 units are interdigitated with dummies. Each block has zero DRC errors in
 KLayout and Magic and matches its schematic in netgen, and its own
-configuration holds its loop's phase margin on the extraction.
+configuration holds its loop's phase margin on the extraction. The DRC runs
+are the kit's rule decks without the antenna rules, which were not run.
 
 .. image:: layout_charge_integrator.png
 
