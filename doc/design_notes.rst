@@ -609,6 +609,51 @@ taken off after saturation, an over-range pulse read as a valid code. WIDTH
 now reads 255 whenever the counter saturated; the testbench's saturation
 case with OFFSET = 3 expects 255 (logic bench, failures = 0).
 
+38. Slow copy losing its ratio at full scale
+============================================
+
+At ss_hot the bright four-cell burst of the chain read -15.8% against -12.3%
+for one cell. At 716 uA ANODE rose 0.31 V, and with it the input units'
+drain, while the slow copy's drain, held under SUM by a cascode regulated
+from a replica, fell towards its Vdsat as SUM dipped 95 mV; the copy's ratio
+fell from 0.984 to 0.955. A copy that sinks from SUM at about 0.41 V cannot
+follow a drain that rises to ANODE's 0.7 V. The input units now have a
+cascode of their own (xmic, lvt, 256/0.5 um, its gate from a replica on VBH),
+so that their drain DI rests a few millivolts under ANODE and rises only by
+xmic's overdrive, and the copy sinks from SUM through a switch, with no
+cascode. signoff sim of the chain at the five corners on the new circuit
+(extracted mirror and integrator, schematic elsewhere) gave the bright
+bursts below (gain error, one cell and four cells, in %).
+
+=============  =======  =======  =======  =======  =======
+Bright burst   tt       ss_cold  ss_hot   ff_cold  ff_hot
+=============  =======  =======  =======  =======  =======
+one cell       +0.7     -11.1    -11.2    +15.0    +14.1
+four cells     -0.2     -11.8    -12.4    +14.0    +12.3
+=============  =======  =======  =======  =======  =======
+
+All six bursts passed at every corner, so function_corners is met. The four
+cells still read 0.7 to 1.8 points below one cell, against the 1% aimed at.
+Decks that measured the copy's current directly (a source in series with the
+copy unit, bright range only) gave a ratio of 1.0047, 1.0061 and 1.0054 for
+one cell and 0.9973, 0.9932 and 0.9893 for four cells at tt, ss_hot and
+ff_hot. What is left is the two drains moving apart: in the same decks SUM
+dips 88, 99 and 112 mV at the four cells' peak, down to 0.27 V at ff_hot,
+where the copy unit carries about 86 uA with an overdrive near 0.25 V (by
+hand), and DI rises by xmic's overdrive, 130 to 155 mV. Twice xmic's width
+would take about 30% of DI's rise away (by hand) and leave SUM's dip;
+the dip is the integrator's (pending, sum_excursion), and that is where the
+rest of the loss is to be removed.
+
+The copy now rests with its drain at SUM, 70 to 90 mV above DI, so its ratio
+at small charges is about 0.5% above one. signoff sim of the gain bench at
+ff_cold and ff_hot gave 53.88 and 53.41 uV/fC bright (at most 54.05) and
+0.848 and 0.828 mV/fC sensitive, against 53.1 uV/fC and 0.847 mV/fC at
+ff_cold in the clean-clone run on 81e5ec4: the bright row keeps 0.3% at
+ff_cold. The same circuit's
+input_loop bench at tt gave 89.4 degrees (88.0 before) and its noise bench
+37 fC (37 before).
+
 39. Wake-up timer on a fixed current
 ====================================
 
