@@ -26,6 +26,11 @@ vamb  ab    anb  0
 xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 
 
+* QOUT and PEAK start the operating point's search near their rest. Without
+* this, source stepping failed on the largest point at ff_hot, and ngspice's
+* fallback, a transient of its own, left QOUT at VDD with the holder frozen.
+.nodeset v(qouts)=0.43 v(qoutb)=0.43 v(peaks)=0.43 v(peakb)=0.43
+
 .control
 set num_threads=1
 

@@ -36,6 +36,12 @@ vamb  ab    anb  0
 xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 
 
+* QOUT and PEAK start the operating point's search near their rest: at
+* ff_hot source stepping failed on the full-scale run, and ngspice's fallback
+* left QOUT at VDD with the holder frozen (design notes, Operating point check
+* lost with its vectors).
+.nodeset v(qouts)=0.43 v(qoutb)=0.43 v(peaks)=0.43 v(peakb)=0.43
+
 .control
 set num_threads=1
 
@@ -47,6 +53,9 @@ meas tran one_base_b avg v(qoutb) from=0n to=95n
 meas tran one_top_b  max v(qoutb) from=95n to=500n
 let vov_s_fs = 3*0.25/(one_top_s - one_base_s)
 let vov_b_fs = 3*0.25/(one_top_b - one_base_b)
+* The calibration's rest is kept as a variable, since reset drops its vectors.
+set one_base_s_v = "$&one_base_s"
+set one_base_b_v = "$&one_base_b"
 alterparam vov_s = $&vov_s_fs
 alterparam vov_b = $&vov_b_fs
 alterparam cells = 4
@@ -84,8 +93,8 @@ meas tran sum_b2   min v(xfb.xfe.xdut.sum) from=95n to=200n
 
 * A failed source stepping falls back to another operating point (QOUT at
 * VDD in one mismatch sample at ss_hot), and both runs must start from one.
-let moved_s = abs(rest_s - one_base_s)
-let moved_b = abs(rest_b - one_base_b)
+let moved_s = abs(rest_s - ($one_base_s_v))
+let moved_b = abs(rest_b - ($one_base_b_v))
 if moved_s > 1e-3 | moved_b > 1e-3
   echo "Error: the full-scale run started from another operating point than the calibration"
 end

@@ -645,6 +645,16 @@ would take about 30% of DI's rise away (by hand) and leave SUM's dip;
 the dip is the integrator's (pending, sum_excursion), and that is where the
 rest of the loss is to be removed.
 
+A second try in the same decks lowered DI instead, with xmcr sixteen times
+wider, so that CGI fell by about 0.17 V: DI then stayed at 0.33 V (ss_hot)
+and 0.30 V (ff_hot) through the pulse, but the input units left saturation
+at the four cells' peak (about 94 uA a unit, an overdrive near 0.3 V), the
+gate rose, and the copy's ratio went to 1.04, 1.06 and 1.19 for one, two
+and four cells at ss_hot (1.21 at ff_hot). DI has no room below about 0.4 V
+at full scale, and the copy, under SUM's dip, has already lost that room:
+the units' width and SUM's dip set the loss, not the cascode's bias. The
+replica was left as it was.
+
 The copy now rests with its drain at SUM, 70 to 90 mV above DI, so its ratio
 at small charges is about 0.5% above one. signoff sim of the gain bench at
 ff_cold and ff_hot gave 53.88 and 53.41 uV/fC bright (at most 54.05) and
@@ -759,3 +769,26 @@ now 5 um wide and empties the capacitor within about 2 ns. The same decks
 with a 10 ns pulse at ss_cold, an 18 ns pulse at ss_cold and a 4 ns pulse at
 tt released the reset 1.10, 1.10 and 1.01 us after EN rose again, as after a
 long disable.
+
+42. Operating point check lost with its vectors, and one lost in the fallback
+=============================================================================
+
+The reset bench's check that its full-scale run starts from the calibration
+run's operating point (design review, section 9, W4) compared
+vectors of the first run after ``reset`` had dropped them, so ngspice printed
+an error and the clean-clone run on 7d0603e lost every reset row at every
+corner. The calibration's rest is now kept as a variable across the
+``reset``; signoff sim of the reset bench at tt then gave 4.6 mV and 10.7 mV
+(integrator, sensitive and bright) and 4.8 and 5.3 mV (held peak).
+
+The same run lost both linearity rows at ff_hot: on the largest of the six
+points (95% of full scale, the cathode at its highest) source stepping
+failed, and ngspice's fallback, a transient of its own that ends after
+10 us, left QOUT at VDD with the holder frozen, inside the freeze's 30 us
+limit, so the point's swing read 0.2 mV. The failure is the same on a deck
+that runs that point alone. A longer fallback (``optran`` with 300 us) still
+ended with QOUT at VDD, and a fixed source stepping (srcsteps=20) failed as
+well. A ``.nodeset`` that starts QOUT and PEAK near their rest found the
+point, with the rest within 6 uV of the other points'. The linearity deck
+now has it; the other decks, whose operating points were all found in that
+run, are left as they were.
