@@ -45,9 +45,13 @@ xcc  zero   QOUT   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * the return on VBH it is 66 fF, which centres the gain over the corners.
 xcf  SUM    QOUT   sky130_fd_pr__cap_mim_m3_1 w=5.61 l=5.61                $ 66 fF, with 10 fF of its wiring
 
-* bright range part, 1.14 pF, which with its wiring and the frame's edges
-* makes 1.33 pF in all
-xcb  plate  QOUT   sky130_fd_pr__cap_mim_m3_1 w=23.88 l=23.88              $ drawn as a frame round xcf
+* bright range part, 1.15 pF, which with its wiring and the frame's edges
+* makes 1.34 pF in all at tt. The frame was widened by 1% of the bright
+* range's Cf once the input units' cascode had raised the copy's ratio at
+* small charges by about 0.5%: that centres the bright gain's spread over the
+* corners (a ratio of about 1.29, from the capacitance itself) in its window
+* (design notes, Bright gain centred after the input cascode).
+xcb  plate  QOUT   sky130_fd_pr__cap_mim_m3_1 w=24.02 l=24.02              $ drawn as a frame round xcf
 xm10 plate   RNG     SUM    VSS sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ under 200 Ohm against 1.275 pF
 xm11 plate   RNGB    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ only holds the plate at QOUT
 xm12 plate   RNG     QOUT   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long to limit leakage in the bright range

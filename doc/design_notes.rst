@@ -792,3 +792,24 @@ well. A ``.nodeset`` that starts QOUT and PEAK near their rest found the
 point, with the rest within 6 uV of the other points'. The linearity deck
 now has it; the other decks, whose operating points were all found in that
 run, are left as they were.
+
+43. Bright gain centred after the input cascode
+===============================================
+
+The input units' cascode (note 38) leaves the slow copy's drain, SUM, 70 to
+90 mV above the input units' drain at rest, so the copy's ratio at small
+charges rose by about 0.5%. The clean-clone run on 0f63871 gave gain_bright
+53.88 uV/fC at ff_cold against its 54.05 limit, the chain's one-cell bright
+burst read +15.0% at ff_cold (a burst passes within 15%), and ``make
+records`` on the same commit failed the overload bench's bright cell at
+ff_cold with +15.6%. The bright range's capacitance alone spans a ratio of
+about 1.29 over the corners against the window's 1.353, so its spread is
+fixed and only its centre can move. The bank's frame is now 5.02 um wide
+instead of 4.97 um (6.7 um2 more, xcb 24.02 um square in the schematic),
+about 1.1% more bright capacitance by hand. charge_integrator's own sign-off
+(DRC, LVS, extraction and its loop) passed. signoff sim of the gain bench
+gave 53.31 uV/fC at ff_cold and 41.14 at ss_hot (53.88 and 41.57 before),
+and the chain bench at the five corners passed every burst, with the bright
+one-cell burst at +13.7% (ff_cold) and the four-cell burst at -13.3%
+(ss_hot) at the window's two ends. The sensitive range does not use the
+bank and kept its figures (0.848 and 0.670 mV/fC).

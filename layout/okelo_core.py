@@ -359,7 +359,7 @@ RES_ARRAY = BIAS_R + XR12 + SHUNT + XR11
 CF = 6.37                   # each dummy, and the array's pitch
 CF_UNIT = 5.61              # xcf, 66 fF, with its wiring about 76 fF
 CF_GAP = 1.4                # between the array's units, and from the array to the frame
-FRAME = 4.97                # frame width: 2 t (4 h + 2 t - 2) = 23.88^2 with h the hole's half side
+FRAME = 5.02                # frame width: 2 t (4 h + 2 t - 2) = 24.02^2 with h the hole's half side
 MIM_X, MIM_Y = 19.0, 55.0   # centre of xcf
 
 
