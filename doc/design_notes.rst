@@ -813,3 +813,11 @@ and the chain bench at the five corners passed every burst, with the bright
 one-cell burst at +13.7% (ff_cold) and the four-cell burst at -13.3%
 (ss_hot) at the window's two ends. The sensitive range does not use the
 bank and kept its figures (0.848 and 0.670 mV/fC).
+
+The same change reordered the devices of the extracted integrator (its
+capacitors now come at other places in Magic's netlist), so each mismatch
+sample draws its deviations onto other devices. In the clean-clone run on
+688c80a the ten reset mismatch samples read 4.0 to 9.9 mV, where the run on
+0f63871 gave 1.8 to 11.2 mV and an earlier one 7.4 to 12.7 mV: the row is
+met in this run by 0.1 mV, a new draw rather than a better circuit, and the
+holder's offset reads 7.0 mV at three sigma (7.7 before).
