@@ -8,7 +8,9 @@ okelo-pulse SiPM front end, datasheet
 okelo-pulse is a SiPM current front end on SKY130 for an underwater optical
 receiver. For each optical pulse it gives the integrated charge (QOUT), the
 held peak of that charge (PEAK) and a hit bit (HIT). A regulated NMOS mirror
-holds the anode near VAN and makes two copies of its current. The fast copy is
+holds the anode near VAN and makes two copies of its current; its input
+units have a cascode of their own, so that the slow copy, which sinks from
+SUM, keeps its ratio at full scale. The fast copy is
 shaped by a 20 ns CR high-pass and compared with VTH. The slow copy, scaled
 1/16, is integrated on a switched MIM feedback capacitor (82 fF in effect in
 the sensitive range, 1.33 pF in the bright range) with a poly shunt and a
@@ -50,10 +52,15 @@ digitizer logic ``pulse_width`` are listed below.
      - 0 sensitive, 1 bright, changed only while RST is high
    * - EN
      - in, static
-     - 0 powers down all but the anode loop and the references and holds both resets
+     - 0 powers down all but the anode loop, the references and the wake-up
+       timer's divider and comparator (about 4.5 uA, 8 uW, at tt, from a
+       review deck; not a row), and holds both resets; after EN rises the
+       reset is held for 0.95 to 1.09 us (wake bench, five corners)
    * - RST
      - in
-     - 1 clears the integrator, the peak hold and the digitizer logic, at least 50 ns
+     - 1 clears the integrator, the peak hold and the digitizer logic, at
+       least 50 ns; assert it once after power-up, since with EN tied high
+       the wake-up timer follows VDD and does not hold the reset
    * - QOUT
      - out
      - integrator output, rest near 0.46 V, 1 V full scale
@@ -128,6 +135,14 @@ junction areas and estimated wire loads; the Source column says which. Rows mark
 with their reasons (section 9).
 
 .. include:: datasheet_figures.rst
+
+The sensitive range's feedback capacitance is 82.1 fF at tt in the model
+bench (extracted core, 72.8 to 92.5 fF over the corners): 66.4 fF of MIM,
+which the kit's cap corner moves, and about 15.7 fF of extracted wiring and
+plate edge, which no corner moves. A 10% error in that wiring would move Cf
+by 1.7% and the charge gain by as much the other way, so the gain rows'
+margins (1.4% for the bright range at ff_cold, the tightest) are bounded by
+the wiring's own spread, which the kit does not model.
 
 The logic rows come from the ``logic`` and ``logic_flow`` benches, which run
 once. The flow's slow corner is the kit's ss Liberty at 100 C and 1.60 V and
@@ -222,7 +237,7 @@ burst's anode current seen through the shunt's decay. The ``model`` bench
 runs those block benches and the gain bench on the same corner's netlists
 and prints the model's error against the transistors. The table below gives
 the model bench's figures at every corner in the clean-clone ``.ci/run`` on
-commit 81e5ec4 (extracted core).
+commit 688c80a (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -237,39 +252,39 @@ commit 81e5ec4 (extracted core).
      - Error bright (%)
    * - tt
      - 82.1
-     - 3.85
+     - 3.86
+     - 0.756
      - 0.753
-     - 0.752
-     - 0.24
-     - 1.32
+     - 0.50
+     - 1.38
    * - ss_cold
-     - 91.9
-     - 6.51
-     - 0.681
-     - 0.671
-     - 1.40
-     - 1.16
+     - 92.0
+     - 6.52
+     - 0.683
+     - 0.672
+     - 1.61
+     - 1.29
    * - ss_hot
      - 92.5
-     - 6.41
-     - 0.675
-     - 0.669
-     - 0.97
-     - 1.61
+     - 6.42
+     - 0.677
+     - 0.670
+     - 1.13
+     - 1.53
    * - ff_cold
      - 72.8
-     - 2.20
-     - 0.837
-     - 0.847
-     - 1.08
-     - 1.19
+     - 2.21
+     - 0.839
+     - 0.848
+     - 1.04
+     - 1.27
    * - ff_hot
-     - 74.2
+     - 74.3
      - 2.17
-     - 0.812
-     - 0.827
-     - 1.74
-     - 1.72
+     - 0.813
+     - 0.828
+     - 1.77
+     - 1.53
 
 The model does not yet compute the comparator's offset, the mirror's
 mismatch, the droop or the noise, and the long records (linearity over 200
@@ -281,8 +296,76 @@ Both stand in ``signoff/pending``.
 
 Every row that is not met, and every part not yet built, stands in
 ``signoff/pending`` with its best figure, the number of attempts and its
-reason. The main ones are the integrator's level 100 ns after a reset (9.6 mV
-at tt, up to 22.1 mV at ss_hot), the bright four-cell burst at ss_hot in the
-chain (-15.8%), recovery from three times full scale at ss_cold, the holder's
-offset (9.2 mV at three sigma), QOUT's rest after wake-up and after a range
-change, and the digitizer's stretcher.
+reason. In the clean-clone ``.ci/run`` on commit 688c80a the main ones are
+the integrator's level 100 ns after a reset against its operating point
+(4.6 mV sensitive and 10.6 mV bright at tt, up to 22.9 mV at ss_hot and
+13.0 mV at ff_hot), QOUT's rest after wake-up (up to 64 mV at ff_cold,
+sensitive) and the holder's offset (7.0 mV at three sigma), all taken up
+with the reset, and the digitizer's stretcher. The ten reset mismatch
+samples read 4.0 to 9.9 mV, met by 0.1 mV with a new draw (design note 43). The records run outside CI (``doc/records.rst``)
+adds the recovery from three times full scale at ss_cold, and QOUT's rest
+and one false hit after RANGE changed to sensitive under a reset. The bright four-cell burst reads 0.7 to 1.8 points
+below the one-cell burst (design note 38) and passes at every corner.
+
+10. Wake-up
+===========
+
+After EN rises the internal reset is held by a timer that charges 1.5 pF
+from a copy of IBIAS up to VDD/3. The wake bench gives its release 1.00 us
+after EN at tt and 0.95 (ff_hot) to 1.09 us (ss_cold) over the corners
+(own row wake_release, at most 1.5 us), and a two-cell burst 2 us after EN
+passes at every corner. At ss_cold VBP still stands 13.9 mV above its rest
+at the release and is within 1 mV about 1.8 us after EN (a review deck;
+pending, wake_settled), so a burst is best sent 2 us after EN. With EN tied
+high the timer follows VDD during a supply ramp and does not hold the
+reset: RST must be asserted once after power-up.
+
+11. Records made outside CI
+===========================
+
+The project's own rows whose benches cost more than they guard run outside
+CI, by ``make records`` (``doc/records.rst``, generated from the run, misses
+included). The table gives their worst figure over the five corners in the
+run on commit 688c80a (extracted core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 12
+
+   * - Row
+     - Limit
+     - Worst figure
+     - State
+   * - range_function (one cell 900 ns after RANGE changed under a reset)
+     - at least 2
+     - 2 at every corner
+     - met
+   * - range_rest_sensitive (QOUT's rest after a change to sensitive)
+     - at most 10 mV
+     - 52.8 mV (ff_hot), 22.9 at best (ss_cold)
+     - open
+   * - range_rest_bright
+     - at most 10 mV
+     - 1.8 mV (ss_hot)
+     - met
+   * - range_false_hits
+     - at most 0
+     - 1 at every corner
+     - open
+   * - overload_recovery (one cell 500 ns after three times full scale)
+     - at least 2
+     - 0 at ss_cold, 2 elsewhere
+     - open
+   * - gain_budget_closure_sensitive
+     - at most 3%
+     - 1.38% (ff_cold)
+     - met
+   * - gain_budget_closure_bright
+     - at most 3%
+     - 0.065% (ff_hot)
+     - met
+
+``doc/crossings.rst`` (``make crossings``) and ``doc/startup.rst`` (``make
+startup``) hold the block benches at the corner crossings and the start-up
+from a supply ramp; both were made on an earlier circuit, at commit
+fddd0368884a, as each says, and were not run again for this one.

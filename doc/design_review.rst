@@ -58,7 +58,7 @@ README (section 2).
      - serious
      - Switched 1.275 pF as large plates; mirror systematic error under 1%.
      - gain bench in both ranges at every corner, on the extracted core:
-       {{gain_bright_range}} uV/fC over the corners (section 8's run).
+       41.1 (ss_hot) to 53.3 (ff_cold) uV/fC over the corners (section 8's run).
    * - 5
      - Integrator output stage budgeted at 60 uA cannot carry the bright
        full-scale slope and its load.
@@ -132,16 +132,16 @@ and where it stands.
        switch during reset; the reset bench runs RST 0.1 us and 2 us after
        the pulse.
      - The taps are cleared, but the reading 100 ns after a reset 2 us
-       after the pulse still misses: {{late_range}} against QOUT's operating
+       after the pulse still misses: 4.6 to 11.0 mV (sensitive) and 9.7 to 13.0 mV (bright) against QOUT's operating
        point in section 8's run, and it sets the sensitive figure at
-       {{late_corners}}. The 2 mV and 0.3 mV first read here came from the
+       tt, ff_cold and ff_hot in the sensitive range and at every corner in the bright range. The 2 mV and 0.3 mV first read here came from the
        first chain's circuit.
    * - 3
      - The anode loop's margin is checked only at idle, where it is best.
      - input_loop reports the worst margin over 0, 60 uA (sensitive) and
        1 mA (bright); the amplifier was compensated for that range.
      - input_loop takes the worst of seven points (idle, 60 uA and 1 mA,
-       with 4 pF and with the chain's anode load): {{input_loop_range}} degrees
+       with 4 pF and with the chain's anode load): 89.2 to 89.4 degrees
        over the corners in section 8's run. The 59, 89 and 94 degrees first
        read here came from the first anode loop, before design note 14.
    * - 4
@@ -211,7 +211,7 @@ a row says otherwise.
      - Feedback capacitors set for the extracted wiring so that tt sits at
        0.76 mV/fC and 47 uV/fC; a gain budget from block runs (gain_budget
        bench, now run by make records).
-     - gain bench in section 8's run: {{gain_sensitive_range}} mV/fC and {{gain_bright_range}} uV/fC over the corners, all met; the gain budget closes within {{budget_closure}} (records run, doc/records.rst).
+     - gain bench in section 8's run: 0.670 (ss_hot) to 0.848 (ff_cold) mV/fC and 41.1 (ss_hot) to 53.3 (ff_cold) uV/fC over the corners, all met; the gain budget closes within 1.4% (sensitive) and 0.07% (bright) (make records on 688c80a, doc/records.rst).
    * - 15
      - Held peak 37.9 mV at ff_hot, because the charger's dead zone grows
        with DIBL.
@@ -320,8 +320,8 @@ reported seven faults. The table gives each with what was done.
      - critical
      - Reference taken from VSUM through 1 MOhm onto a local 1 pF, and a
        common-source gain stage before the logic (design note 17).
-     - gain bench in section 8's run: {{gain_sensitive_tt}} mV/fC at tt,
-       {{gain_sensitive_range}} over the corners (0.751 and 0.669 to 0.839
+     - gain bench in section 8's run: 0.753 mV/fC at tt,
+       0.670 (ss_hot) to 0.848 (ff_cold) over the corners (0.751 and 0.669 to 0.839
        when this was first mended).
    * - R2
      - At ff_hot the comparator's output could not reach a logic level and
@@ -481,3 +481,174 @@ leakage and the auto-zero switch's charge injection (0.19 count of spread),
 two-flop synchronisers at 50 MHz, the logic's timing at 50 MHz, the power
 (0.54 mW with the digitizer), and the chain's run time (1.83 times longer,
 18% more time points with the clock).
+
+8. Findings on the corners and the drawn core
+=============================================
+
+The landed circuit was read again as a design review, with runs of the
+reset, chain and wake benches at every corner, decks that are not part of
+the project, and a fresh clone tried as a new user would. Findings 24 to 27,
+30, 37 and 39 are taken up with the reset, whose rows stand in
+``signoff/pending``, and findings 33 to 35 with the digitizer logic, which
+stand there as digitizer_logic_repairs. The rows below are those this change
+answers, each with the run that covers it, which is the sign-off run named
+in the README (section 2) unless a row says otherwise. The slow copy's
+cascode follows the plan's section 11 as revised after findings 37 to 41;
+it was not given to a reviewer of its own, and the benches named in rows 28
+and 38 are what was run on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and result
+   * - 28
+     - The bright four-cell burst at ss_hot reads -15.8% against -12.3% for
+       one cell: ANODE rises 0.31 V at 716 uA while the copy's drain falls to
+       its Vdsat and SUM dips 95 mV, and the copy's ratio falls from 0.984 to
+       0.955.
+     - serious
+     - The input units have a cascode of their own (xmic), so that their drain rises only by its overdrive, and the slow copy sinks from SUM through a switch, with no cascode (design note 38). The bright bank's frame was then widened by 1% to centre the bright gain, which the copy's higher ratio at small charges had pushed to 0.3% under its limit at ff_cold (design note 43).
+     - chain bench in section 8's run: six of six bursts at every corner, so function_corners is met. The bright four-cell burst reads -13.3% against -12.1% for one cell at ss_hot, and 0.7 to 1.8 points below one cell over the corners (ff_hot the worst, +11.1 against +12.9%), against the 1% aimed at; the rest is SUM's dip towards the copy's knee (pending, sum_excursion).
+   * - 29
+     - At ss_hot a two-cell burst 1.5 us after EN rises gives a 16 mV swing,
+       because the internal reset still holds.
+     - serious
+     - The wake-up timer charges 1.5 pF from a copy of IBIAS to VDD/3
+       (design note 39), and the wake bench prints the release time.
+     - wake bench, release_us: 0.95 (ff_hot) to 1.09 (ss_cold) us over the five corners
+       (own row wake_release, at most 1.5 us).
+   * - 31
+     - ``.ci/run`` took 39.6 minutes on 8 cores and 257 CPU-minutes, more
+       than a 2-core machine can run inside CI's 120 minutes.
+     - serious
+     - The gain budget, overload and range benches run by ``make records``
+       (doc/records.rst); the reset bench starts from its operating point
+       and is 40% shorter (design note 40).
+     - clean-clone ``.ci/run``: 17.7 minutes on 8 cores and
+       121 CPU-minutes.
+   * - 32
+     - On a fresh clone ``make chain`` stops for want of build/gds and then
+       prints only bursts_passed.
+     - serious
+     - ``make chain`` installs the Python packages, draws the GDS and prints
+       the chain's line for each burst.
+     - ``make chain`` on a fresh clone with an empty HOME: on 90c7079 it drew the GDS and printed the six bursts at tt (charge, swing, gain error, held error, HIT edges) and bursts_passed = 6 in 3.3 minutes; the Python packages were already on the machine, so their installation was not exercised by this try.
+   * - 36
+     - 16 fF of the 82 fF sensitive feedback capacitance is extracted wiring
+       and plate edge, which the cap corner does not move.
+     - minor
+     - The datasheet (section 4) states the share and its bound.
+     - model bench, Cf: 82.1 fF at tt, 72.8 (ff_cold) to 92.5 fF (ss_hot) over the corners.
+   * - 38
+     - A drain-regulated slow copy cannot follow ANODE, since it sinks from
+       SUM at 0.45 V while ANODE reaches 0.7 V.
+     - serious
+     - As 28: the input units' drain is brought towards the copy's level instead of the copy's drain being raised towards ANODE.
+     - As 28. A second try in decks of its own, with the cascode's bias lowered, took the input units out of saturation at the four cells' peak and raised the copy's ratio to 1.19 (design note 38).
+   * - 40
+     - The wake-up reset ended 1.31 us after EN at tt and 1.93 us at ss_hot.
+     - serious
+     - As 29.
+     - As 29.
+   * - 41
+     - 150 CPU-minutes cannot hold with the benches behind locked rows alone
+       at about 173.
+     - serious
+     - A budget of 200 CPU-minutes, as 31.
+     - As 31.
+
+9. Review of the wake-up timer, the reset bench and the records
+===============================================================
+
+The wake-up timer, the reset bench read from the operating point and the
+move of three own benches to ``make records`` were given, with the
+requirements and the changed plan, to one reviewer who had no part in them.
+It worked the cases by hand and with decks of its own (the timer with
+bias_gen alone, and the whole chip at tt and ss_cold), and ran the project's
+reset bench with its mismatch samples at tt and ss_hot and the wake bench at
+ss_cold. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - EN low for 2 to 20 ns after the timer has charged: VBN empties in
+       4 ns, but the timing capacitor stays above VDD/3, so the reset is
+       released about 1 ns after EN returns with VBN at 1 mV, and both HIT
+       outputs fire without light (whole chip, tt, 8 ns pulse).
+     - critical
+     - The clear device is 5 um wide and empties the capacitor within about
+       2 ns (design note 41).
+     - The review's timer decks: a 10 and an 18 ns pulse at ss_cold and a
+       4 ns pulse at tt now release the reset 1.10, 1.10 and 1.01 us after
+       EN returns. No bench of the project pulses EN this short.
+   * - W2
+     - At ss_cold the reset is released 1.08 us after EN while VBP is still
+       13.9 mV above its rest, so VBP's currents are 11% low, and VBP is
+       within 1 mV only about 1.8 us after EN.
+     - major
+     - Not mended. The release time meets 1.5 us, but the circuit is not
+       settled by then at ss_cold. The wake bench still reads its burst
+       2 us after EN.
+     - wake bench at ss_cold: the two-cell burst passes; pending
+       (wake_settled).
+   * - W3
+     - The pending row of wake_rest_sensitive named ss_cold as met while it
+       misses there with the new timer.
+     - major
+     - The row gives each corner's figure.
+     - ``signoff/pending``.
+   * - W4
+     - In a mismatch sample at ss_hot source stepping failed on the
+       full-scale run, and ngspice's fallback put QOUT at VDD; the figure
+       read 939 mV.
+     - major
+     - The reset bench stops with an error when its full-scale run starts
+       more than 1 mV from the calibration run's operating point, so such a
+       sample gives no value instead of a wrong one.
+     - reset bench; the sign-off's samples at tt all found the same point.
+   * - W5
+     - The moved rows have no record, and ``make records`` exits 0 when the
+       run fails.
+     - major
+     - ``make records`` writes doc/records.rst whatever the verdict, misses
+       included, as ``make crossings`` does, and stops only when no report
+       was left. The records run is committed.
+     - ``make records`` on 688c80a (clean clone): doc/records.rst with all
+       seven rows at the five corners, SIGNOFF OPEN, misses on
+       range_rest_sensitive, range_false_hits and overload_recovery (ss_cold).
+   * - W6
+     - With EN tied high and a 100 us supply ramp, the timer's capacitor
+       follows VDD and the internal reset is never asserted.
+     - minor
+     - RST must be asserted once after power-up (README, pins). The RC
+       timer before it behaved the same.
+     - The chain and other benches apply RST after start.
+   * - W7
+     - The timer draws 4.5 uA at tt while EN is low (divider, comparator and
+       the VBH copy), which is neither the anode loop nor a reference.
+     - minor
+     - Not mended: switching the divider and the comparator's tail with EN
+       risks a glitch of the comparator at EN's rise, which would release
+       the reset at once. Stated in the datasheet's pins.
+     - power while disabled is not a row; about 8 uW at tt.
+
+The reviewer also found sound the timer's spread (1.00 us at tt, 1.10 us at
+ss_cold and 0.94 us at ff_hot in its decks, about 5% sigma from the copy's
+mismatch and the comparator's offset by hand), the timer's kick on VBH (at
+most 34 uV), long and late EN pulses, the calibration window of the reset
+bench (the one-cell peak 269 ns after the cell at ss_cold, bright), and the
+reading of PEAK against QOUT's rest. It did not check the timer over
+mismatch, EN pulses in the whole chip at ss and ff, or the moved benches
+themselves.
