@@ -13,7 +13,7 @@ units have a cascode of their own, so that the slow copy, which sinks from
 SUM, keeps its ratio at full scale. The fast copy is
 shaped by a 20 ns CR high-pass and compared with VTH. The slow copy, scaled
 1/16, is integrated on a switched MIM feedback capacitor (82 fF in effect in
-the sensitive range, 1.33 pF in the bright range) with a poly shunt and a
+the sensitive range, 1.34 pF in the bright range) with a poly shunt and a
 baseline holder, and a peak detector holds the integrator's maximum until
 RST. The charge gain is 0.76 mV/fC (sensitive, four microcells full scale)
 and 47 uV/fC (bright, 64 microcells full scale).
@@ -237,7 +237,7 @@ burst's anode current seen through the shunt's decay. The ``model`` bench
 runs those block benches and the gain bench on the same corner's netlists
 and prints the model's error against the transistors. The table below gives
 the model bench's figures at every corner in the clean-clone ``.ci/run`` on
-commit 688c80a (extracted core).
+commit d3aea00 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,7 @@ Both stand in ``signoff/pending``.
 
 Every row that is not met, and every part not yet built, stands in
 ``signoff/pending`` with its best figure, the number of attempts and its
-reason. In the clean-clone ``.ci/run`` on commit 688c80a the main ones are
+reason. In the clean-clone ``.ci/run`` on commit d3aea00 the main ones are
 the integrator's level 100 ns after a reset against its operating point
 (4.6 mV sensitive and 10.6 mV bright at tt, up to 22.9 mV at ss_hot and
 13.0 mV at ff_hot), QOUT's rest after wake-up (up to 64 mV at ff_cold,

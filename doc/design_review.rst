@@ -527,10 +527,10 @@ and 38 are what was run on it.
        than a 2-core machine can run inside CI's 120 minutes.
      - serious
      - The gain budget, overload and range benches run by ``make records``
-       (doc/records.rst); the reset bench starts from its operating point
-       and is 40% shorter (design note 40).
-     - clean-clone ``.ci/run``: 17.7 minutes on 8 cores and
-       121 CPU-minutes.
+       (doc/records.rst); the reset bench starts from its operating point,
+       with no power-on reset before its runs (design note 40).
+     - clean-clone ``.ci/run`` on d3aea00: 18.4 minutes on 8 cores and
+       127 CPU-minutes.
    * - 32
      - On a fresh clone ``make chain`` stops for want of build/gds and then
        prints only bursts_passed.

@@ -20,9 +20,10 @@ fast copy is turned around by a PMOS mirror into a load resistor, shaped by a
 20 ns CR high-pass and compared with VTH. The input units' drain has a
 cascode of its own, so that it rises only by that cascode's overdrive when
 the anode rises at full scale, and the slow copy, whose drain is SUM itself,
-keeps its ratio (design note 38). The slow copy, scaled 1/16, is
+keeps its ratio well enough that the bright four-cell burst reads only 0.7
+to 1.8 points below the one-cell burst (design note 38). The slow copy, scaled 1/16, is
 integrated on a MIM feedback capacitor of 66 fF drawn, 82 fF in effect at tt
-with its wiring (gain budget bench, extracted core; 1.33 pF in the bright
+with its wiring (gain budget bench, extracted core; 1.34 pF in the bright
 range) with a 23 MOhm poly shunt and a baseline holder, and a peak
 detector holds the integrator's maximum until RST. The slow copy's standing
 current is returned from a PMOS on VBH, the line of the standing current
@@ -35,7 +36,7 @@ has a bias line of its own for the same reason.
  (4 pF)   7.2 pF anode-to-gate,                         PMOS mirror, 80 kOhm,     ▲ VTH
           slow servo to VAN                             20 ns CR
           └──slow copy x1/16──► SUM ─► charge_integrator ──QOUT──► peak_hold ──► PEAK
-                                        82 fF | 1.33 pF, shunt in ten taps,
+                                        82 fF | 1.34 pF, shunt in ten taps,
                                         NMOS reset, baseline holder
                                                   ▲ freeze
                                         freeze_comparator (QOUT above VSUM)
@@ -82,7 +83,7 @@ stretcher is not built, so the chain does not run the digitizer yet
 ## 2. Results
 
 The table gives the typical figures and the range over the five corners of
-the clean-clone run of `.ci/run` on commit 688c80a, which runs `signoff run`
+the clean-clone run of `.ci/run` on commit d3aea00, which runs `signoff run`
 on the three configurations in `signoff/`; later commits change only the
 documents. input_mirror and
 charge_integrator are simulated from Magic's extraction of their layout, and
@@ -132,27 +133,32 @@ rest 1.9 us after EN rises, at every corner.
 | QOUT's rest after wake-up, sensitive / bright | 10 mV | 49 / 2.7 mV | 12 to 64 (ff_cold) / 0.3 to 5.3 mV | open / met |
 | Holder offset, three sigma of 30 samples | 5 mV | 7.0 mV | | open |
 
-The bright range's four-cell burst in the chain reads 0.7 to 1.8 points
-below its one-cell burst (design note 38), and every burst passes at every
-corner. The bright gain keeps 1.4% at ff_cold and 3.0% at ss_hot (design
-note 43), and its margins cannot be made much larger: the feedback capacitance alone spans a ratio of about 1.29 over
-the corners against the window's 1.353, and 16 fF of the sensitive range's
-82 fF is extracted wiring whose own spread no corner models (datasheet,
-section 4). The gain budget, the recovery from three times full scale and
-the range change are run outside CI by `make records`; their rows and
-figures, misses included, are in `doc/records.rst` (`make records` on commit 688c80a, whose circuit this commit keeps: the gain budget closes within 1.4% sensitive and 0.07% bright; a cell 500 ns after three times full scale passes at four corners and fails at ss_cold; a cell 900 ns after RANGE changed under a reset passes at every corner, but after a change to sensitive QOUT's rest reads 23 to 53 mV off and HIT rises once without light).
+The bright range's four-cell burst in the chain reads 0.7 to 1.8 points below
+its one-cell burst (design note 38), and every burst passes at every corner.
+The bright gain keeps 1.4% at ff_cold and 3.0% at ss_hot (design note 43), and
+its margins cannot be made much larger: the feedback capacitance alone spans a
+ratio of about 1.29 over the corners against the window's 1.353, and 16 fF of
+the sensitive range's 82 fF is extracted wiring whose own spread no corner
+models (datasheet, section 4). The gain budget, the recovery from three times
+full scale and the range change are run outside CI by `make records`; their
+rows and figures, misses included, are in `doc/records.rst` (`make records` on
+commit 688c80a, whose circuit this commit keeps: the gain budget closes within
+1.4% sensitive and 0.07% bright; a cell 500 ns after three times full scale
+passes at four corners and fails at ss_cold; a cell 900 ns after RANGE changed
+under a reset passes at every corner, but after a change to sensitive QOUT's
+rest reads 23 to 53 mV off and HIT rises once without light).
 
-The standing current that the anode's recovery needs (28 uA) raises the
-idle power to 0.51 mW and gives way on the noise stretch row, which gates
-nothing. The reset rows miss because the integrator's reset, in which the
-OTA follows with unity feedback and slews QOUT and the peak detector's hold
-down, is still ringing at the release at the slow corners, and because the
-level a reset leaves is up to 13 mV from QOUT's operating point; the reset
-is the next issue. The reset mismatch row is met in this run by 0.1 mV with
-a new draw of its samples, where earlier draws missed it (design note 43). The failures met so far are in `doc/design_notes.rst`,
-and the review of each change in `doc/design_review.rst`.
-`doc/crossings.rst`, `doc/startup.rst` and `doc/records.rst` hold the
-records made outside CI.
+The standing current that the anode's recovery needs (28 uA) raises the idle
+power to 0.51 mW and gives way on the noise stretch row, which gates nothing.
+The reset rows miss because the integrator's reset, in which the OTA follows
+with unity feedback and slews QOUT and the peak detector's hold down, is still
+ringing at the release at the slow corners, and because the level a reset
+leaves is up to 13 mV from QOUT's operating point; the reset is the next
+issue. The reset mismatch row is met in this run by 0.1 mV with a new draw of
+its samples, where earlier draws missed it (design note 43). The failures met
+so far are in `doc/design_notes.rst`, and the review of each change in
+`doc/design_review.rst`. `doc/crossings.rst`, `doc/startup.rst` and
+`doc/records.rst` hold the records made outside CI.
 
 ![Chain at tt](doc/chain_tt.png)
 
@@ -177,8 +183,8 @@ Both first install the Python packages they use (numpy, scipy, pytest and
 matplotlib, and the klayout module for the layout script) where they are
 missing, and draw the GDS of the two drawn blocks. `.ci/run` installs any
 missing system tools and then calls `make test`. On a clean clone with an
-empty HOME, `.ci/run` on commit 688c80a took 17.7 minutes on
-8 cores and 121 CPU-minutes (user time of `time .ci/run`), against
+empty HOME, `.ci/run` on commit d3aea00 took 18.4 minutes on
+8 cores and 127 CPU-minutes (user time of `time .ci/run`), against
 30 minutes and 200 CPU-minutes, so that it also fits inside CI's 120 minutes
 on a 2-core machine.
 
