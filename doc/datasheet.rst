@@ -15,8 +15,11 @@ shaped by a 20 ns CR high-pass and compared with VTH. The slow copy, scaled
 1/16, is integrated on a switched MIM feedback capacitor (82 fF in effect in
 the sensitive range, 1.34 pF in the bright range) with a poly shunt and a
 baseline holder, and a peak detector holds the integrator's maximum until
-RST. The charge gain is 0.76 mV/fC (sensitive, four microcells full scale)
-and 47 uV/fC (bright, 64 microcells full scale).
+RST. The charge gain reads 0.753 mV/fC at tt in the sensitive range (four
+microcells full scale; 0.670 to 0.848 mV/fC over the corners) and 46.7 uV/fC
+in the bright range (64 microcells; 41.1 to 53.3 uV/fC), against the
+specification's centres of 0.76 mV/fC and 47 uV/fC (section 4, the
+clean-clone run on d3aea00).
 
 ::
 

@@ -4,8 +4,9 @@ okelo-pulse is a transistor-level SiPM front end on SKY130 for an underwater
 optical receiver. For each optical pulse it reports the integrated charge
 (QOUT), the held peak of that charge (PEAK) and a hit bit (HIT). It works from
 1.62 to 1.98 V and -40 to 125 C, uses only the kit's 1.8 V devices, resistors
-and MIM capacitors, and has two charge ranges: sensitive (0.76 mV/fC, four
-microcells full scale) and bright (47 uV/fC, 64 microcells full scale).
+and MIM capacitors, and has two charge ranges, centred on the specification's
+0.76 mV/fC (sensitive, four microcells full scale) and 47 uV/fC (bright, 64
+microcells full scale); section 2 gives what the transistors read.
 
 ## 1. Design
 
