@@ -10,7 +10,7 @@
 ibias  VDD     vbn     dc 5u
 rbias  VDD     vbn     10meg
 cbias  VDD     vbn     1p
-xbias  vbn eni enb vbn vbp vbh van vsum VDD 0 bias_gen
+xbias  vbn eni enb vbn vbp vbh van vsum vcl VDD 0 bias_gen
 ven    ensrc   0       {vdd}
 ren    ensrc   en      1k
 vrange rngsrc  0       {range*vdd}
@@ -19,8 +19,8 @@ vrst   rstsrc  0       0
 rrst   rstsrc  rst     1k
 vhit   hitsrc  0       0
 rhit   hitsrc  hit     1k
-xctl   rng_in en rst hit rng rngb eni enb rsti rstib frz frzb vbh VDD 0 control
-xdut   SUM SUM QOUT QOUT vsum vbn vbp vbh rng rngb rsti rstib frz frzb VDD 0 charge_integrator
+xctl   rng_in en rst hit rng rngb eni enb rsti rstib rstc rstm rstmb frz frzb vbh VDD 0 control
+xdut   SUM SUM QOUT QOUT vsum vcl vbn vbp vbh rng rngb rsti rstib rstc rstm rstmb frz frzb VDD 0 charge_integrator
 isink  SUM     0       125n
 csink  SUM     0       120f
 cload  QOUT    0       0.5p
@@ -41,8 +41,8 @@ vrange rngd   0      {range*vdd}
 rrange rngd   rng    1k
 ven    end    0      {vdd}
 ren    end    en     1k
-xctl   rng    en     0      0      rngi   rngib  eni    enb    rsti   rstib  frz    frzb   vbh VDD 0 control
-xbias  ibias  eni    enb    vbn    vbp    vbh    van    vsum   VDD    0      bias_gen
+xctl   rng    en     0      0      rngi   rngib  eni    enb    rsti   rstib  rstc  rstm rstmb  frz    frzb   vbh VDD 0 control
+xbias  ibias  eni    enb    vbn    vbp    vbh    van    vsum   vcl   VDD    0      bias_gen
 xdut   ANODE  ANODE  slow   fast   van    vbn    vbp    vbh    rngi   rngib  eni    enb    VDD    0 input_mirror
 eslow  held   0      vsum   0      1
 vprobe held   slow   0

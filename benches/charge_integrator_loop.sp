@@ -34,6 +34,11 @@ isum   vdd     vsum    dc 2.5u
 xmsum  vsum    vsum    0       0       sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 csum   vsum    0       1.8p
 
+* VCL, thirty-two of those diodes at 80 uA
+icl    vdd     vcl     dc 80u
+xmcl   vcl     vcl     0       0       sky130_fd_pr__nfet_01v8_lvt w=512 l=1 ad=148.5 as=148.5 pd=1025 ps=1025
+ccl    vcl     0       10p
+
 * ---------------------------------------------------------------------------
 * Control lines: enabled, out of reset, holder running
 * ---------------------------------------------------------------------------
@@ -46,6 +51,12 @@ vrsti  rstisrc 0       dc 0
 rrsti  rstisrc rsti    1k
 vrstib rstibsrc 0      dc {vdd}
 rrstib rstibsrc rstib  1k
+vrstc  rstcsrc 0       dc 0
+rrstc  rstcsrc rstc    1k
+vrstm  rstmsrc 0       dc 0
+rrstm  rstmsrc rstm    1k
+vrstmb rstmbsrc 0      dc {vdd}
+rrstmb rstmbsrc rstmb  1k
 vfrz   frzsrc  0       dc 0
 rfrz   frzsrc  frz     1k
 vfrzb  frzbsrc 0       dc {vdd}
@@ -55,7 +66,7 @@ rfrzb  frzbsrc frzb    1k
 * Integrator, probe in the SENSE wire
 * ---------------------------------------------------------------------------
 
-xdut   sum sense qout qsense vsum vbn vbp vbh rng rngb rsti rstib frz frzb vdd 0 charge_integrator
+xdut   sum sense qout qsense vsum vcl vbn vbp vbh rng rngb rsti rstib rstc rstm rstmb frz frzb vdd 0 charge_integrator
 vinj   sense   sum     dc 0 ac 1
 iinj   0       sum     dc 0 ac 0
 

@@ -11,7 +11,7 @@ vsup   vdd     0       {vdd}
 ibias  vdd     ibias   dc 5u
 rbias  ibias   0       10meg
 cbias  ibias   0       1p
-xbias  ibias eni enb vbn vbp vbh van vsum vdd 0 bias_gen
+xbias  ibias eni enb vbn vbp vbh van vsum vcl vdd 0 bias_gen
 
 * RST is low at the operating point, so the hold check below sees no reset.
 ven    ensrc   0       {vdd}
@@ -20,7 +20,7 @@ vrange range   0       0
 vhit   hit     0       0
 rrst   rstsrc  rst     1k
 vrst   rstsrc  0       pwl(0 0 10n 0 11n {vdd} 150n {vdd} 151n 0)
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib rstc rstm rstmb frz frzb vbh vdd 0 control
 
 * ---------------------------------------------------------------------------
 * Droop: one full-scale CR-RC pulse on VSUM

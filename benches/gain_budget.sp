@@ -15,13 +15,13 @@
 * cells/okelo_pulse.spice is not included. tests/test_gain_budget.py keeps the
 * two equal apart from the probe.
 .subckt okelo_pulse ANODE IBIAS VTH RANGE EN RST QOUT PEAK HIT VDD VSS
-xbias IBIAS ENI ENB VBN VBP VBH VAN VSUM VDD VSS bias_gen
-xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB FRZ FRZB VBH VDD VSS control
+xbias IBIAS ENI ENB VBN VBP VBH VAN VSUM VCL VDD VSS bias_gen
+xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB RSTC RSTM RSTMB FRZ FRZB VBH VDD VSS control
 xin   ANODE ANODE SLOW FAST VAN VBN VBP VBH RNG RNGB ENI ENB VDD VSS input_mirror
 vslow SUM SLOW 0
 xfs   FAST F VBN VDD VSS fast_shaper
 xcmp  F VTH HIT VBP VDD VSS hit_comparator
-xint  SUM SUM QOUT QOUT VSUM VBN VBP VBH RNG RNGB RSTI RSTIB FRZ FRZB VDD VSS charge_integrator
+xint  SUM SUM QOUT QOUT VSUM VCL VBN VBP VBH RNG RNGB RSTI RSTIB RSTC RSTM RSTMB FRZ FRZB VDD VSS charge_integrator
 xpk   QOUT PEAK PEAK VBN VBP RSTI RSTIB VDD VSS peak_hold
 xfz   QOUT VSUM ABOVE VBP VDD VSS freeze_comparator
 .ends okelo_pulse
@@ -50,6 +50,9 @@ bies   nies   0      i = 41e-15/22e-9  * exp(-max(time-100e-9, 0)/22e-9) * (1 - 
 xieb   sieb   qieb   vdd    budget_integrator range=1
 vieb   sieb   nieb   0
 bieb   nieb   0      i = 665e-15/22e-9 * exp(-max(time-100e-9, 0)/22e-9) * (1 - exp(-max(time-100e-9, 0)/0.1e-9))
+
+* operating point by dynamic gmin stepping, as in the model's deck
+.option gminsteps=1
 
 * input mirror, anode step from idle
 .param step_sensitive = 15u

@@ -13,7 +13,7 @@ vsup   vdd     0       {vdd}
 ibias  vdd     vbn     dc 5u
 rbias  vdd     vbn     10meg
 cbias  vdd     vbn     1p
-xbias  vbn eni enb vbn vbp vbh van vsum vdd 0 bias_gen
+xbias  vbn eni enb vbn vbp vbh van vsum vcl vdd 0 bias_gen
 
 * sensitive range, holder running
 ven    ensrc   0       {vdd}
@@ -24,13 +24,13 @@ vrst   rstsrc  0       dc 0
 rrst   rstsrc  rst     1k
 vhit   hitsrc  0       dc 0
 rhit   hitsrc  hit     1k
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib rstc rstm rstmb frz frzb vbh vdd 0 control
 
 * ---------------------------------------------------------------------------
 * Integrator, probe in the QSENSE wire
 * ---------------------------------------------------------------------------
 
-xdut   sum sum qout qsense vsum vbn vbp vbh rng rngb rsti rstib frz frzb vdd 0 charge_integrator
+xdut   sum sum qout qsense vsum vcl vbn vbp vbh rng rngb rsti rstib rstc rstm rstmb frz frzb vdd 0 charge_integrator
 vinj   qsense  qout    dc 0 ac 1
 iinj   0       qout    dc 0 ac 0
 

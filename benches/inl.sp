@@ -26,10 +26,13 @@ vamb  ab    anb  0
 xfb   anb   rstd qoutb peakb hitb vdd frontend range=1
 
 
-* QOUT and PEAK start the operating point's search near their rest. Without
-* this, source stepping failed on the largest point at ff_hot, and ngspice's
-* fallback, a transient of its own, left QOUT at VDD with the holder frozen.
+* QOUT, PEAK and the holder's two filtered inputs start the operating point's
+* search near their rest. Without this, source stepping failed on one point at
+* ff_hot, and ngspice's fallback, a transient of its own, left QOUT at VDD
+* with the holder frozen (design notes 42 and 51).
 .nodeset v(qouts)=0.43 v(qoutb)=0.43 v(peaks)=0.43 v(peakb)=0.43
++ v(xfs.xfe.xdut.xint.hsum)=0.43 v(xfb.xfe.xdut.xint.hsum)=0.43
++ v(xfs.xfe.xdut.xint.hsense)=0.43 v(xfb.xfe.xdut.xint.hsense)=0.43
 
 .control
 set num_threads=1

@@ -17,8 +17,8 @@ vrange rngd   0      {range*vdd}
 rrange rngd   rng    1k
 ven    end    0      {vdd}
 ren    end    en     1k
-xctl   rng    en     0      0      rngi   rngib  eni    enb    rsti   rstib  frz    frzb   vbh VDD 0 control
-xbias  ibias  eni    enb    vbn    vbp    vbh    van    vsum   VDD    0      bias_gen
+xctl   rng    en     0      0      rngi   rngib  eni    enb    rsti   rstib  rstc  rstm rstmb  frz    frzb   vbh VDD 0 control
+xbias  ibias  eni    enb    vbn    vbp    vbh    van    vsum   vcl   VDD    0      bias_gen
 xdut   ANODE  SENSE  slow   fast   van    vbn    vbp    vbh    rngi   rngib  eni    enb    VDD    0 input_mirror
 ia     0      ANODE  {ianode}
 

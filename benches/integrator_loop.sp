@@ -13,7 +13,7 @@ vsup   vdd     0       {vdd}
 ibias  vdd     vbn     dc 5u
 rbias  vdd     vbn     10meg
 cbias  vdd     vbn     1p
-xbias  vbn eni enb vbn vbp vbh van vsum vdd 0 bias_gen
+xbias  vbn eni enb vbn vbp vbh van vsum vcl vdd 0 bias_gen
 
 ven    ensrc   0       {vdd}
 ren    ensrc   en      1k
@@ -23,14 +23,14 @@ vrst   rstsrc  0       dc 0
 rrst   rstsrc  rst     1k
 vhit   hitsrc  0       dc 0
 rhit   hitsrc  hit     1k
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib rstc rstm rstmb frz frzb vbh vdd 0 control
 .csparam supply = {vdd}
 
 * ---------------------------------------------------------------------------
 * Integrator, probe in the SENSE wire
 * ---------------------------------------------------------------------------
 
-xdut   sum sense qout qsense vsum vbn vbp vbh rng rngb rsti rstib frz frzb vdd 0 charge_integrator
+xdut   sum sense qout qsense vsum vcl vbn vbp vbh rng rngb rsti rstib rstc rstm rstmb frz frzb vdd 0 charge_integrator
 vinj   sense   sum     dc 0 ac 1
 iinj   0       sum     dc 0 ac 0
 
@@ -48,49 +48,57 @@ cpeak  qout    0       20f
 * because its hold node has no DC path and the operating point is lost.
 vshift qout    qsense  dc 0
 
+* The operating point's search starts with the reset's clamp phases off and
+* QOUT and SUM near rest, by dynamic gmin stepping, and the sensitive top
+* point comes first, from no earlier solution: once the clamps were in the
+* integrator, source stepping failed at ss_cold, and the top point's search
+* after another point's failed at ff_cold (design notes 51).
+.option gminsteps=1
+.nodeset v(rstc)=0 v(rstm)=0 v(qout)=0.45 v(sum)=0.45
+
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* sensitive range, top of the swing
+alter vshift dc = 1
+alter isink dc = 168.5n
+ac dec 40 1m 10g
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 40 1m 10g
+wrdata loop_sensitive_top.txt ac1.v(sum) ac1.v(sense) ac2.i(vinj)
+reset
+
 * sensitive range, baseline
 ac dec 40 1m 10g
 alter vinj ac = 0
 alter iinj ac = 1
 ac dec 40 1m 10g
-wrdata loop_sensitive_base.txt ac1.v(sum) ac1.v(sense) ac2.i(vinj)
+wrdata loop_sensitive_base.txt ac3.v(sum) ac3.v(sense) ac4.i(vinj)
+reset
 
 * bright range, baseline
 alter vrange dc = $&supply
-alter vinj ac = 1
-alter iinj ac = 0
 ac dec 40 1m 10g
 alter vinj ac = 0
 alter iinj ac = 1
 ac dec 40 1m 10g
-wrdata loop_bright_base.txt ac3.v(sum) ac3.v(sense) ac4.i(vinj)
+wrdata loop_bright_base.txt ac5.v(sum) ac5.v(sense) ac6.i(vinj)
+reset
 
 * bright range, top of the swing
+alter vrange dc = $&supply
 alter vshift dc = 1
 alter isink dc = 168.5n
-alter vinj ac = 1
-alter iinj ac = 0
 ac dec 40 1m 10g
 alter vinj ac = 0
 alter iinj ac = 1
 ac dec 40 1m 10g
-wrdata loop_bright_top.txt ac5.v(sum) ac5.v(sense) ac6.i(vinj)
-
-* sensitive range, top of the swing
-alter vrange dc = 0
-alter vinj ac = 1
-alter iinj ac = 0
-ac dec 40 1m 10g
-alter vinj ac = 0
-alter iinj ac = 1
-ac dec 40 1m 10g
-wrdata loop_sensitive_top.txt ac7.v(sum) ac7.v(sense) ac8.i(vinj)
+wrdata loop_bright_top.txt ac7.v(sum) ac7.v(sense) ac8.i(vinj)
+reset
 .endc
 
 .end

@@ -17,6 +17,11 @@ xirb   sirb   qirb   vdd    budget_integrator range=1
 virb   sirb   nirb   0
 iirb   nirb   0      pulse(0 66.5u 100n 100p 100p 9.9n 1)
 
+* Dynamic gmin stepping finds this deck's operating point: at ss_cold source
+* stepping failed and the sensitive integrator was found at VDD (design
+* notes, Operating points of the block decks).
+.option gminsteps=1
+
 * input mirror, anode step from idle
 xms    ams    vdd    budget_mirror range=0 mult=1
 ims    0      ams    pwl(0 0 100n 0 101n 15u)

@@ -11,8 +11,8 @@ rbias ibias 0   10meg
 cbias ibias 0   1p
 ven   en    0   {vdd}
 vlow  low   0   0
-xbias ibias eni enb vbn vbp vbh van vsum vdd 0 bias_gen
-xctl  low en low low rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
+xbias ibias eni enb vbn vbp vbh van vsum vcl vdd 0 bias_gen
+xctl  low en low low rng rngb eni enb rsti rstib rstc rstm rstmb frz frzb vbh vdd 0 control
 
 * threshold from a filtered DAC
 vthr  vthd  0   {vth}

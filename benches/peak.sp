@@ -11,7 +11,7 @@ vsup   vdd     0       {vdd}
 ibias  vdd     ibias   dc 5u
 rbias  ibias   0       10meg
 cbias  ibias   0       1p
-xbias  ibias eni enb vbn vbp vbh van vsum vdd 0 bias_gen
+xbias  ibias eni enb vbn vbp vbh van vsum vcl vdd 0 bias_gen
 
 ven    ensrc   0       {vdd}
 ren    ensrc   en      1k
@@ -23,7 +23,7 @@ vrst   rstsrc  0       pwl(0 {vdd} 150n {vdd} 151n 0
 +                          800n 0 801n {vdd} 861n {vdd} 862n 0
 +                          1200n 0 1201n {vdd} 1261n {vdd} 1262n 0
 +                          1600n 0 1601n {vdd} 1661n {vdd} 1662n 0)
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib rstc rstm rstmb frz frzb vbh vdd 0 control
 
 * ---------------------------------------------------------------------------
 * QOUT stimulus, CR-RC pulses on VSUM

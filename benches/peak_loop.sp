@@ -11,7 +11,7 @@ vsup   vdd     0       {vdd}
 ibias  vdd     ibias   dc 5u
 rbias  ibias   0       10meg
 cbias  ibias   0       1p
-xbias  ibias eni enb vbn vbp vbh van vsum vdd 0 bias_gen
+xbias  ibias eni enb vbn vbp vbh van vsum vcl vdd 0 bias_gen
 
 ven    ensrc   0       {vdd}
 ren    ensrc   en      1k
@@ -19,7 +19,7 @@ vrange range   0       0
 vhit   hit     0       0
 vrst   rstsrc  0       0
 rrst   rstsrc  rst     1k
-xctl   range en rst hit rng rngb eni enb rsti rstib frz frzb vbh vdd 0 control
+xctl   range en rst hit rng rngb eni enb rsti rstib rstc rstm rstmb frz frzb vbh vdd 0 control
 
 * ---------------------------------------------------------------------------
 * Tracking point: QOUT at VB + 0.5 V

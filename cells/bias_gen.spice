@@ -2,7 +2,7 @@
 * bias_gen.spice : bias currents and reference voltages
 * ---------------------------------------------------------------------------
 
-.subckt bias_gen IBIAS ENI ENB VBN VBP VBH VAN VSUM VDD VSS
+.subckt bias_gen IBIAS ENI ENB VBN VBP VBH VAN VSUM VCL VDD VSS
 
 * NMOS reference, 1 uA per um of width at L = 2 um
 xmn0  IBIAS IBIAS VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=2    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 5 uA from the pin
@@ -43,6 +43,17 @@ xmp2  VSUM  VBH   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2.5  l=2    ad=0.73 as
 xmn2  VSUM  VSUM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16   l=1    ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 0.46 V at tt
 xcsum VSUM  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ 1.8 pF
 
+* VCL, the reset's clamp level
+* A copy of VSUM that takes the charge of a reset: thirty-two of VSUM's
+* diodes at the same density, on 10 pF. The clamp's dump of about 2.4 pC
+* lifts it by some 50 mV, and it returns with C n kT/q over its current,
+* about 7 ns at 80 uA; at 20 uA it still stood 60 mV high at the end of the
+* first phase at ss_hot. The second phase takes out what is left against
+* VSUM. Never switched, like VSUM.
+xmp6  VCL   VBH   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=80   l=2    ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 80 uA
+xmn6  VCL   VCL   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=512  l=1    ad=148.5 as=148.5 pd=1025 ps=1025 $ xmn2's density
+xccl  VDD   VCL   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=80   l=20   ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 10 pF
+
 * VAN, the same diode at a fifth of the density
 xmp3  VAN   VBH   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.25 l=2    ad=0.36 as=0.36 pd=3.08 ps=3.08  $ 1.25 uA
 xmn3  VAN   VAN   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=40   l=1    ad=11.6 as=11.6 pd=80.6 ps=80.6  $ 0.39 V at tt
@@ -54,5 +65,6 @@ cw2   VBP   VSS   20f
 cw3   VSUM  VSS   30f
 cw4   VAN   VSS   20f
 cw5   VBH   VSS   20f
+cw6   VCL   VSS   20f
 
 .ends bias_gen

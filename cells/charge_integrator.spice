@@ -2,7 +2,7 @@
 * charge_integrator.spice : switched-feedback integrator with baseline holder
 * ---------------------------------------------------------------------------
 
-.subckt charge_integrator SUM SENSE QOUT QSENSE VSUM VBN VBP VBH RNG RNGB RSTI RSTIB FRZ FRZB VDD VSS
+.subckt charge_integrator SUM SENSE QOUT QSENSE VSUM VCL VBN VBP VBH RNG RNGB RSTI RSTIB RSTC RSTM RSTMB FRZ FRZB VDD VSS
 
 * ---------------------------------------------------------------------------
 * Miller OTA
@@ -31,7 +31,7 @@ xrg  drive  pbias  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=135.6
 * feedback and slews 0.9 V, rang 70 mV below VSUM at ss_hot and SUM was
 * still 13 mV off at the release. 6 um moves the zero well into the left
 * half plane and takes 4 to 9 mV off QOUT's error 100 ns after a release.
-xrz  first  zero   VSS sky130_fd_pr__res_high_po w=1 l=6
+xrz  cut    zero   VSS sky130_fd_pr__res_high_po w=1 l=6
 xcc  zero   QOUT   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ---------------------------------------------------------------------------
@@ -56,11 +56,19 @@ xm10 plate   RNG     SUM    VSS sky130_fd_pr__nfet_01v8     w=5    l=0.15 ad=1.4
 xm11 plate   RNGB    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ only holds the plate at QOUT
 xm12 plate   RNG     QOUT   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long to limit leakage in the bright range
 
-* The bank is cleared on its own plates in a reset, so that its 1.3 pF does
-* not discharge through the small switch on SUM. At ss_cold that switch is
-* weak near mid-supply, and a bright full-scale reset left 114 mV.
-xm19 plate   RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ about 1 kOhm at ss_cold, 1.3 pF in 5 ns
-xm20 plate   RSTIB   QOUT   VDD sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ upper half of the swing
+* Reset, first phase (RSTC): QOUT and SUM are clamped to VCL, and with them
+* the bank, whose plate meets SUM in the bright range and QOUT in the
+* sensitive one. 'first' sits on the mirror's diode, so the output stage
+* stays near its rest and puts only its imbalance into the clamp. While QOUT
+* falls (RSTM, the clamp's first 12 ns) the Miller capacitor's inner plate is
+* clamped too and cut from 'first', which would otherwise be pulled to 50 mV
+* and let the output PMOS source milliamperes into the clamp. The capacitor
+* then takes its rest charge from 'first' while QOUT is still clamped.
+xmc1 QOUT    RSTC    VCL    VSS sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ about 65 Ohm, QOUT and PEAK in 10 ns
+xmc2 SUM     RSTC    VCL    VSS sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ takes the bank's 1.3 pC in the bright range
+xmc3 first   RSTC    mirror VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ first stage balanced
+xmc4 zero    RSTM    VCL    VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ Miller capacitor's 0.4 pC
+xmc5 first   RSTMB   cut    VSS sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ a few hundred Ohm beside xrz's 12 kOhm at ss_cold
 
 * reset, a transmission gate with half-size dummies on SUM
 * At the start of a reset QOUT and SUM meet near 1.3 V, where the NMOS alone
@@ -93,15 +101,15 @@ xr10 tap9   QOUT   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=311.7
 
 * Every tap is tied to QOUT during reset, because the line's own capacitance
 * keeps charge that a 50 ns reset through 23 MOhm cannot clear.
-xs1  tap1    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
-xs2  tap2    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
-xs3  tap3    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
-xs4  tap4    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
-xs5  tap5    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
-xs6  tap6    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
-xs7  tap7    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
-xs8  tap8    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
-xs9  tap9    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ same as the reset switch
+xs1  tap1    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
+xs2  tap2    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
+xs3  tap3    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
+xs4  tap4    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
+xs5  tap5    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
+xs6  tap6    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
+xs7  tap7    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
+xs8  tap8    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
+xs9  tap9    RSTI    QOUT   VSS sky130_fd_pr__nfet_01v8     w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66  ps=2.66   $ takes 40% of its charge from the tap
 
 * tap dummies
 xd1  tap1    rstlate tap1   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ half of xs1
@@ -118,7 +126,7 @@ xd9  tap9    rstlate tap9   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 * Baseline holder
 * ---------------------------------------------------------------------------
 
-* Both inputs reach the holder pair through 10 MOhm, which keeps its 1 pF of
+* Both inputs reach the holder pair through 10 MOhm, which keeps its 2 pF of
 * gate capacitance off SUM and QOUT. The filter on SUM returns the charge it
 * took during a pulse over 10 us, and 1 MOhm here gave a 20 mV tail after
 * reset. The QSENSE side is bypassed during reset, so that the holder wakes
@@ -129,53 +137,57 @@ xh11 QSENSE  RSTI    hsense VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 xh12 QSENSE  RSTIB   hsense VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ passes QOUT above 1 V
 
 * input pair and tail
-xh1  hleft   hsense  htail  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 64 um2, a small gate behind the 10 MOhm filters
-xh2  hright  hsum    htail  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matches xh1
+xh1  hleft   hsense  htail  VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=16   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ lvt for the tail's headroom at ss_cold, area for offset
+xh2  hright  hsum    htail  VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=16   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ matches xh1
 xh3  htail   VBH     hstack VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two in series, about 12 nA
 xh4  hstack  VBH     VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ two in series, about 12 nA
 
 * QSENSE side turned up
-xh5  hleft   hleft   VSS    VSS sky130_fd_pr__nfet_01v8     w=8    l=16   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ area for matching
-xh6  hturn   hleft   VSS    VSS sky130_fd_pr__nfet_01v8     w=8    l=16   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ equal copy of xh5
+* xh6 copied 6% high with its drain at hturn, 0.56 V above xh5's, which was
+* most of the holder's 1.9 mV of systematic offset; the cascode on htail
+* keeps its drain within about 0.15 V of xh5's.
+xh5  hleft   hleft   VSS    VSS sky130_fd_pr__nfet_01v8     w=16   l=16   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ area for matching
+xh6  hcas    hleft   VSS    VSS sky130_fd_pr__nfet_01v8     w=16   l=16   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ equal copy of xh5
+xh13 hturn   htail   hcas   VSS sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ holds xh6's drain near xh5's
 
 * Both sides reach hold through one unit against a diode of sixteen equal
 * units, which keeps the slow mirror nodes at the full branch current.
 * Unequal widths and stacked units gave 10 to 40 mV of offset in weak inversion.
-xp1  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp2  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp3  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp4  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp5  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp6  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp7  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp8  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp9  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp10 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp11 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp12 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp13 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp14 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp15 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp16 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit
-xp17 hold    hturn   hpsrc  VDD sky130_fd_pr__pfet_01v8     w=3    l=16   ad=0.87  as=0.87  pd=6.58  ps=6.58   $ PMOS unit, 1/16 of the branch
+xp1  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp2  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp3  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp4  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp5  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp6  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp7  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp8  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp9  hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp10 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp11 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp12 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp13 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp14 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp15 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp16 hturn   hturn   VDD    VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit
+xp17 hold    hturn   hpsrc  VDD sky130_fd_pr__pfet_01v8     w=6    l=16   ad=1.74  as=1.74  pd=12.58 ps=12.58  $ PMOS unit, 1/16 of the branch
 
-xn1  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn2  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn3  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn4  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn5  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn6  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn7  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn8  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn9  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn10 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn11 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn12 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn13 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn14 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn15 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn16 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit
-xn17 hold    hright  hnsrc  VSS sky130_fd_pr__nfet_01v8     w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ NMOS unit, 1/16 of the branch
+xn1  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn2  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn3  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn4  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn5  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn6  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn7  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn8  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn9  hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn10 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn11 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn12 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn13 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn14 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn15 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn16 hright  hright  VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit
+xn17 hold    hright  hnsrc  VSS sky130_fd_pr__nfet_01v8     w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ NMOS unit, 1/16 of the branch
 
 * The freeze opens the sources of the two output units, so the hold node
 * never meets a railed output node and takes no charge when the holder wakes.

@@ -299,18 +299,49 @@ Both stand in ``signoff/pending``.
 
 Every row that is not met, and every part not yet built, stands in
 ``signoff/pending`` with its best figure, the number of attempts and its
-reason. In the clean-clone ``.ci/run`` on commit d3aea00 the main ones are
-the integrator's level 100 ns after a reset against its operating point
-(4.6 mV sensitive and 10.6 mV bright at tt, up to 22.9 mV at ss_hot and
-13.0 mV at ff_hot), QOUT's rest after wake-up (up to 64 mV at ff_cold,
-sensitive) and the holder's offset (7.0 mV at three sigma), all taken up
-with the reset, and the digitizer's stretcher. The ten reset mismatch
-samples read 4.0 to 9.9 mV, met by 0.1 mV with a new draw (design note 43). The records run outside CI (``doc/records.rst``)
-adds the recovery from three times full scale at ss_cold, and QOUT's rest
-and one false hit after RANGE changed to sensitive under a reset. The bright four-cell burst reads 0.7 to 1.8 points
-below the one-cell burst (design note 38) and passes at every corner.
+reason. In the sign-off run of section 4 the main ones are the bright
+range's level 100 ns after a reset 150 ns after a full-scale pulse (10.4 mV
+at tt, up to 15.8 mV at ff_hot), QOUT's distance from its rest over the
+microsecond after that reset (up to 20.1 mV sensitive and 16.3 mV bright),
+both set by the anode loop's recovery from the pulse rather than by the
+reset (section 10), QOUT's rest after wake-up (up to 18.4 mV at ss_hot,
+sensitive), the holder's offset (5.08 mV at three sigma against 5 mV) and
+the digitizer's stretcher. The sensitive range's level after a reset is met
+at every corner (4.0 to 9.2 mV) and over the ten mismatch samples (2.6 to
+6.3 mV). The records run outside CI (``doc/records.rst``) adds the recovery
+from three times full scale at ss_cold, and QOUT's rest and one false hit
+after RANGE changed to sensitive under a reset. The bright four-cell burst
+reads 0.7 to 1.8 points below the one-cell burst (design note 38) and
+passes at every corner.
 
-10. Wake-up
+10. Reset
+=========
+
+RST, at least 50 ns long, clears the integrator and the peak hold in two
+phases. For the reset's first 18 to 23 ns (RSTC, timed by a 40 fF capacitor
+charged from a copy of IBIAS) QOUT, SUM and the bright range's bank are
+clamped to VCL, a copy of VSUM that takes the reset's charge (an lvt diode
+at VSUM's density and 80 uA, on 10 pF), and PEAK is cleared onto the clamped
+QOUT. Meanwhile the OTA's first stage sits on its mirror's diode, and the
+Miller capacitor's inner plate is clamped while QOUT falls (RSTM, about
+7 ns), so the output stage stays near its rest and puts only its imbalance
+into the clamp. For the rest of the reset only the small switches between
+SUM and QOUT, on the shunt's taps, on PEAK and on the holder's QOUT input
+stay closed, and the OTA settles QOUT, SUM and PEAK in unity feedback from
+VCL's level to VSUM plus its own offset. A reset leaves QOUT at SUM, while
+QOUT's rest is SUM plus the holder's offset, which QOUT regains through the
+shunt.
+
+A reset with no pulse before it leaves QOUT within 4 mV of its rest from
+100 ns to 1 us after the release (copies of the reset deck at tt and ss_hot,
+extracted integrator). A reset 150 ns after a full-scale pulse is released
+while the anode loop is still recovering from it: ANODE is 2 mV low in the
+sensitive range and 11 to 13 mV low in the bright range 250 ns after the
+pulse, and the slow copy follows it, so QOUT moves by up to 20 mV over the
+following microsecond (design note 50; section 9). A reset 2 us after the
+pulse reads within 3 mV of rest in the bright range at every corner.
+
+11. Wake-up
 ===========
 
 After EN rises the internal reset is held by a timer that charges 1.5 pF
@@ -323,7 +354,7 @@ pending, wake_settled), so a burst is best sent 2 us after EN. With EN tied
 high the timer follows VDD during a supply ramp and does not hold the
 reset: RST must be asserted once after power-up.
 
-11. Records made outside CI
+12. Records made outside CI
 ===========================
 
 The project's own rows whose benches cost more than they guard run outside

@@ -821,3 +821,147 @@ sample draws its deviations onto other devices. In the clean-clone run on
 0f63871 gave 1.8 to 11.2 mV and an earlier one 7.4 to 12.7 mV: the row is
 met in this run by 0.1 mV, a new draw rather than a better circuit, and the
 holder's offset reads 7.0 mV at three sigma (7.7 before).
+
+44. Clamp phase with the Miller capacitor on 'first'
+====================================================
+
+The reset in two phases (design review, section 12) first parked the OTA by
+shorting 'first' to the mirror's diode and 'drive' to 'pbias' while QOUT and
+SUM were clamped to VCL. In a scratch copy of the reset deck (tt, sensitive
+range, schematic cells) QOUT's fall of 0.9 V pulled 'first' to 50 mV through
+the Miller capacitor, 'drive' followed through xcx to 0.69 V, and the output
+PMOS sourced milliamperes into the clamp: VCL rose to 0.64 V, and SUM with
+it. The Miller capacitor's inner plate ('zero') is now clamped to VCL while
+QOUT falls, and cut from 'first' by a switch in series with xrz (xmc5), so
+the capacitor's 0.4 pC goes to VCL; 'drive' is left on its bias. In the same
+deck 'first' then stayed within 30 mV of its rest and VCL rose by 0.1 V.
+
+45. Miller capacitor's recharge at the end of the clamp
+=======================================================
+
+With the Miller capacitor held for the whole clamp phase, it took its rest
+charge (0.25 V across it) from 'first' in the second phase, and QOUT jumped
+by 30 mV (tt) and 85 mV (ss_hot) as the clamp opened, leaving the second
+phase too short at ss_hot. The capacitor is now held only while QOUT falls
+(RSTM), so that it recharges while QOUT is still clamped. With RSTM ending on
+a low-threshold inverter of the clamp's ramp (14 ns of 23 at ss_hot) the
+recharge still ran into the second phase on the extracted integrator; RSTM
+now has a ramp of its own (15 fF, about 7 ns). A copy of the ss_hot reset
+deck with the extracted integrator then put SUM 1.1 mV from its rest at the
+release, against 4.3 mV before. In the same deck VCL, a diode at 20 uA on
+10 pF, still stood 61 mV above its rest at the end of the first phase, which
+the second phase had to remove; at 80 uA (a diode four times as wide) it
+stood 27 mV above, and the idle power rose from 0.51 to 0.66 mW.
+
+46. Tap dummies over-compensating
+=================================
+
+At the release the tap switches (0.84 um) and their half-size dummies left
+tap5 11.2 mV above the shunt's line (scratch deck, tt, schematic); without
+the dummies it went 47.6 mV below. The switch gives about 40% of its channel
+charge to the tap, against the half that a half-size dummy cancels, and the
+dummy cannot be narrower than 0.42 um. The tap switches are now 1.04 um, and
+tap5 ends 2.4 mV above its line in the same deck.
+
+47. Holder offset: xh6's drain and the pair
+===========================================
+
+The operating point of the holder loop deck (tt) showed the systematic part
+of the holder's offset: xh6, the copy of xh5 that turns the QSENSE side up,
+carried 6% more than xh5 because its drain sat at hturn, 0.56 V above xh5's,
+and xn17 2.1% more than its diode units for the same reason; the net 4% was
+1.9 mV at the input. An NMOS cascode on htail (xh13) now holds xh6's drain
+near xh5's. The design review's first row showed that a regular-Vt pair has
+no tail headroom at ss_cold, so the pair stays lvt at 16/16 um, and the
+mirror units are twice as wide, xh5 and xh6 twice as large. signoff sim of
+the holder_loop bench at tt (30 samples, schematic) gave, for the offset's
+mean and sigma: 2.14 and 2.09 mV before, 2.06 and 1.48 mV with the larger
+pair, -0.65 and 1.79 mV with the pair and the cascode, and 0.35 and 1.51 mV
+with the larger mirrors too (phase margin 72.4 degrees before and 58.2
+after). With four times the unit area instead the sigma was 1.41 mV and the
+margin 48.6 degrees. The cascode leaves a systematic part of -1.8 to +1.5 mV
+over the five corners (schematic, nominal).
+
+48. Operating point of the integrator's own loop deck
+=====================================================
+
+After the clamp switches were drawn, the loop deck of the drawn integrator
+gave no margin at tt: ngspice's dynamic gmin stepping failed on the deck's
+last operating point (sensitive range, QOUT at the top), and the fallback
+found a point where the OTA stood saturated, so the loop gain never reached
+one. A fresh operating point at the same conditions was sane. The
+integrator's configuration now finds its operating points by source
+stepping, as the front end's does. In the same run the series switch xmc5
+(2 um) gave 47.3 degrees at ss_cold against 55; at 8 um it gives 64.9 to
+73.2 degrees over the five corners.
+
+49. Control lines beside SUM and the taps in the drawn integrator
+=================================================================
+
+The first drawing of the two-phase reset read 24.8 mV at tt 100 ns after
+the early release and fell 53 mV over the following microsecond (signoff sim
+of the reset bench, extracted integrator). Moving the holder's devices out
+of the nmos row had left rstlate's track beside tap1's, 2.27 fF, which put
+about 4 fC on the shunt at each release. rstlate no longer has a track in
+that row (its inverter stands in the holder's NMOS row). The holder row's
+SUM track also ran next to the pmos row's FRZ track (0.36 fF); SUM now lies
+next to VDD there and pbias is the pmos row's top track. The extracted
+couplings from RSTI, RSTIB, rstlate, FRZ, FRZB, RSTC, RSTM and RSTMB to SUM,
+the taps and the bank's plate are now 0.16 fF or less each.
+
+50. Drift after the release from the slow copy
+==============================================
+
+With the two-phase reset, QOUT still drifted 10 to 20 mV over the
+microsecond after the early release, but only after a burst: a copy of the
+reset deck without the burst stayed within 1 to 4 mV of rest (ss_hot and
+tt). A copy with 0 V sources in every branch at SUM (ss_hot, schematic)
+showed the slow copy sinking 8.3 nA above its rest in the 50 ns after the
+release and 1.4 nA below it for the rest of the microsecond, while the
+shunt, the holder's filter and its source, the clamp and the reset switch
+each moved by 0.3 nA or less. The anode loop is still recovering from the
+full-scale burst then (ANODE 2 mV low at tt, 12 mV in the bright range), and
+the slow copy follows it.
+
+51. Operating points of the block decks
+=======================================
+
+The first sign-off run with the clamp switches lost four operating points.
+In the integrator's own loop deck (integrator_loop) at ss_cold, source
+stepping failed on the first point and ngspice's fallback left the loop with
+no gain at low frequency; the model's deck found the sensitive integrator
+with QOUT at VDD and SUM at 11 mV at ss_cold (model_gain_sensitive 99.996%);
+and one point of the linearity deck at ff_hot gave no swing. Copies of the
+model's deck at ss_cold found the right point when either the QOUT and SUM
+clamps or the 'first' and Miller clamps were left out, and by dynamic gmin
+stepping with all of them in; a fresh operating point of the loop deck at
+the same conditions was sane. The two block decks now find their points by
+dynamic gmin stepping, and the loop deck starts its search with RSTC and
+RSTM low and QOUT and SUM near rest, takes the sensitive top point first
+and resets the circuit between points: with dynamic gmin stepping alone the
+top point, found after another point's, still failed at ff_cold. The
+linearity and reset decks also start the holder's two filtered inputs near
+rest, which gave all twelve points of the linearity deck at ff_hot. Written
+as three .nodeset lines, the fourth point failed again in the sign-off run;
+with the same nodes on one .nodeset line with continuations, a copy of that
+run by hand found all twelve points, but the next sign-off run lost the same
+point again, and a copy of its deck run by hand did not (the sign-off run's
+first point also differed from the hand run's by 12 uV, so the two runs do
+not take the same path). Source stepping failed there with a singular
+matrix at a node inside the holder's SUM filter, a chain of xhigh_po
+segments. The front end's configuration now adds rshunt = 1e12 Ohm, a
+conductance from every node to ground that removes the singularity; it
+draws 1.4 pA from PEAK at 1.4 V, 0.001 mV/us on the hold capacitor. signoff
+sim of the linearity bench at ff_hot then found all twelve points.
+
+52. Reset spike in the anode current
+====================================
+
+The chain bench at ff_cold found four bursts in the sensitive range's anode
+current instead of three. At each reset's start the clamp lifts VCL, and SUM
+with it, by 0.1 to 0.2 V, which reaches the anode through the slow copy and
+its common gate as a spike of 3 to 7 uA for about 0.3 ns; at ff_cold one
+spike passed the burst detector's level, a twentieth of the largest current.
+A spike of a femtocoulomb is no light, so a rise that falls back within 2 ns
+is no longer taken for a burst (a microcell's pulse lasts tens of
+nanoseconds), with a test of both.

@@ -491,8 +491,8 @@ the project, and a fresh clone tried as a new user would. Findings 24 to 27,
 30, 37 and 39 are taken up with the reset, whose rows stand in
 ``signoff/pending``, and findings 33 to 35 with the digitizer logic, which
 stand there as digitizer_logic_repairs. The rows below are those this change
-answers, each with the run that covers it, which is the sign-off run named
-in the README (section 2) unless a row says otherwise. The slow copy's
+answers, each with the run that covers it, which is the clean-clone run on
+d3aea00 unless a row says otherwise. The slow copy's
 cascode follows the plan's section 11 as revised after findings 37 to 41;
 it was not given to a reviewer of its own, and the benches named in rows 28
 and 38 are what was run on it.
@@ -652,3 +652,165 @@ bench (the one-cell peak 269 ns after the cell at ss_cold, bright), and the
 reading of PEAK against QOUT's rest. It did not check the timer over
 mismatch, EN pulses in the whole chip at ss and ff, or the moved benches
 themselves.
+
+10. Review of the two-phase reset
+=================================
+
+The reset in two phases was given, with the requirements and the changed
+plan only, to one reviewer who had no part in it, before it was built. It
+worked the cases with decks of its own built from the plan's numbers (ideal
+bias sources, a lumped SUM, the shunt as two sections, a one-way peak
+charger) at ss_cold, ss_hot and the fast corners. Its findings are below,
+each with what was done and the run that covers it; the sign-off run is the
+one named in the README (section 2). The circuit that was built differs
+from the reviewed plan where rows R2, R3 and R6 say so: the Miller
+capacitor's inner plate is clamped and cut from 'first' instead of 'drive'
+being shorted to 'pbias' (design notes 44 and 45), VCL runs at 80 uA, and
+the PEAK-QOUT gate clears PEAK in both phases instead of a switch of its own
+to VCL. Those changes were not given to a reviewer again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A regular-Vt holder pair (8/8 um at 6 nA, gate at 0.52 V) puts its
+       source at 1.565 V at ss_cold and 1.62 V, which leaves 55 mV for the
+       tail against the 80 mV it needs (30 mismatch pairs in the review's
+       deck). An lvt 16/16 pair gives 0.76 mV sigma with 0.43 V of headroom.
+     - serious
+     - The pair stays lvt and is 16/16 um; a cascode on xh6 and mirrors of
+       twice the area remove most of the systematic part (design note 47).
+     - holder_loop bench: 5.08 mV at three sigma of 30 samples at tt (7.0
+       before; pending, holder_offset), holder margin 49.6 to 59.9 degrees
+       over the corners (64.7 to 72.2 before).
+   * - R2
+     - The wake-up reset gets no first phase: RSTI stays high from EN low
+       through the wake-up timer, and when the bias returns 'first' rises,
+       xcx lifts 'drive' to 1.92 V, and only xrg's 0.5 us brings it back
+       (QOUT 93 mV off at ss_cold 400 ns after the bias returns).
+     - serious
+     - Not built. The timer ends the reset about 1 us after EN rises, two of
+       xrg's time constants; the wake bench reads the rest 1.9 us after EN.
+     - wake bench: both bursts pass at every corner; QOUT's rest reads 1.1
+       to 18.4 mV from before EN fell (11.6 to 63.6 before this change),
+       listed as wake_rest_sensitive.
+   * - R3
+     - Shorting 'drive' to 'pbias' in the first phase leaves 'drive' 23 to
+       30 mV from its rest, which decays with 0.5 us and moves SUM by
+       1.5 mV at ss_hot 100 ns after the release.
+     - minor
+     - 'drive' is left on its bias; 'first' is held on the mirror's diode and
+       the Miller capacitor is clamped while QOUT falls, so 'drive' follows
+       'first' (design note 44).
+     - copies of the reset deck without the burst (extracted integrator):
+       'drive' is within 1 mV of its rest 50 ns after the release at tt and
+       ss_hot.
+   * - R4
+     - The first phase is 23.5 ns at tt and 26.5 ns at ss_hot with the
+       switches' and inverter's load, against 20 ns in the plan, which
+       leaves 23.5 ns for the second phase at ss_hot.
+     - minor
+     - Taken as it is: the second phase settles SUM within 1.1 mV at the
+       release at ss_hot once the Miller capacitor's recharge is moved into
+       the first phase (design note 45).
+     - reset bench deck copies: RSTC 17.7 ns at tt and 23 ns at ss_hot.
+   * - R5
+     - With the OTA pair's well tied to its sources, the pair has 78 mV of
+       Vsd at ff_hot and QOUT reads -23 mV 100 ns after the release.
+     - minor
+     - No change: the pair's well is at VDD in the integrator.
+     - reset bench at ff_hot: the sensitive reading is 5.2 mV.
+   * - R6
+     - VCL rises 112 to 133 mV in the dump, and with 2.2 to 3.0 kOhm on
+       about 14 pF it still stands 36 to 56 mV high at the end of the first
+       phase.
+     - minor
+     - VCL now runs at 80 uA from a diode four times as wide, so it returns
+       in about 7 ns (design note 45's deck: 27 mV high at the first
+       phase's end at ss_hot instead of 61 mV).
+     - reset bench; power row 0.657 mW at tt against 1.1 mW (0.510 mW
+       before).
+   * - R7
+     - The error budget has no margin at ss_hot: -5.2 mV 100 ns after the
+       release before any holder offset.
+     - minor
+     - The release step and the control lines' coupling were budgeted on the
+       extracted integrator (design notes 46 and 49).
+     - reset bench: 9.2 mV at ss_hot, sensitive, the largest of the five
+       corners, and 2.6 to 6.3 mV over the ten mismatch samples at tt.
+
+The findings of the earlier review that this change answers are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The reset rows read against a rest taken after a power-on reset,
+       itself a release that decays with the shunt.
+     - critical
+     - The reset bench reads every row against QOUT's operating point (PEAK
+       has no DC path, so against QOUT's too), and an own row follows QOUT's
+       distance from it from 100 ns to 1 us after the early release.
+     - reset bench: reset_distance_sensitive 5.8 to 20.2 mV and
+       reset_distance_bright 8.2 to 16.3 mV, both listed: a copy of the deck
+       without the burst stays within 4 mV, and the rest is the slow copy
+       following the anode loop's recovery (design note 50).
+   * - 25
+     - Control edges of the drawn integrator couple into SUM and the bank's
+       plate (rstlate 7.5 fF to the plate).
+     - serious
+     - The plate's tracks run between pbias and QOUT, rstlate has no track
+       among the nmos row's sources and drains, and SUM's tracks lie beside
+       a supply (design note 49); the tap switches and their dummies are
+       sized for the 40% of the channel charge that reaches a tap (design
+       note 46).
+     - extracted integrator: every capacitance from RSTI, RSTIB, rstlate,
+       FRZ, FRZB, RSTC, RSTM or RSTMB to SUM, a tap or the plate is 0.16 fF
+       or less; a copy of the reset deck at ss_hot without the burst reads
+       2.4 mV 100 ns after the release.
+   * - 26
+     - The reset slews the OTA in unity feedback by 0.9 V and is not settled
+       at the release at the slow corners; the holder's SUM filter takes the
+       reset's charge as SUM rises 0.3 to 0.65 V.
+     - critical
+     - The reset in two phases: QOUT, SUM and the bank clamped to VCL while
+       the OTA is parked, then only the small switches (design notes 44 and
+       45). SUM no longer rises in the reset (100 mV for a few ns at VCL's
+       peak), so the holder's filter was left without a switch of its own.
+     - reset bench: reset_integrator_sensitive 3.9 to 9.2 mV over the
+       corners (4.6 to 22.9 before), met; reset_integrator_bright 7.9 to
+       15.7 mV, listed, its early reading set by the anode loop's recovery
+       (design note 50); make records for the overload's recovery.
+   * - 27
+     - Every reset leaves QOUT at SUM while the rest is SUM plus the holder's
+       offset; holder_offset 9.2 mV at three sigma; one reset mismatch
+       sample gives no value.
+     - serious
+     - As R1.
+     - reset_integrator_mismatch: ten values, 2.6 to 6.3 mV at tt, met.
+   * - 37
+     - A clamp with the OTA's output stage on sinks up to 0.8 mA, and QOUT
+       jumps 0.4 V when it opens.
+     - critical
+     - The output stage stays near its rest in the first phase (design note
+       44), and PEAK is cleared through its gate onto the clamped QOUT.
+     - reset bench: the held-peak rows 2.3 to 5.6 mV over the corners, met.
+   * - 39
+     - The holder's offset cannot reach 5 mV at three sigma by a larger lvt
+       pair or by sampling in the reset.
+     - serious
+     - As R1: the systematic part is found (xh6's drain) and cascoded, and
+       the mirrors are larger.
+     - holder_offset 5.08 mV, listed with this analysis.

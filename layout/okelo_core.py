@@ -258,35 +258,41 @@ def series(name, first, last, count, length):
 # charge_integrator
 # ---------------------------------------------------------------------------
 
-INTEGRATOR_PORTS = ["SUM", "SENSE", "QOUT", "QSENSE", "VSUM", "VBN", "VBP", "VBH",
-                    "RNG", "RNGB", "RSTI", "RSTIB", "FRZ", "FRZB", "VDD", "VSS"]
+INTEGRATOR_PORTS = ["SUM", "SENSE", "QOUT", "QSENSE", "VSUM", "VCL", "VBN", "VBP", "VBH",
+                    "RNG", "RNGB", "RSTI", "RSTIB", "RSTC", "RSTM", "RSTMB", "FRZ", "FRZB", "VDD", "VSS"]
 
 # met3 spines, left to right: SUM between the two supplies, which run the
 # whole height and shield it from QOUT and the rest
 INTEGRATOR_SPINES = [
-    "QOUT", "VSS", "SUM", "VDD", "SENSE", "QSENSE", "VSUM", "VBN", "VBP", "VBH",
-    "RNG", "RNGB", "RSTI", "RSTIB", "FRZ", "FRZB",
-    "first", "drive", "zero", "plate", "pbias", "mirror", "rstlate", "hsense", "hsum",
-    "hleft", "hturn", "hright", "hold", "hnsrc", "hpsrc",
+    "QOUT", "VSS", "SUM", "VDD", "SENSE", "QSENSE", "VSUM", "VCL", "VBN", "VBP", "VBH",
+    "RNG", "RNGB", "RSTI", "RSTIB", "RSTC", "RSTM", "RSTMB", "FRZ", "FRZB",
+    "first", "drive", "zero", "cut", "plate", "pbias", "mirror", "rstlate", "hsense", "hsum",
+    "hleft", "htail", "hcas", "hturn", "hright", "hold", "hnsrc", "hpsrc",
     "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "tap8", "tap9"]
 
 TAPS = [f"tap{k}" for k in range(1, 10)]
 
-# rows: name, diffusion bottom y, kind, nets of the channel below (nearest
-# first), nets of the channel above (nearest first), right side of its ring.
+# rows: name, diffusion bottom y (None stacks the row on the ring below),
+# kind, nets of the channel below (nearest first), nets of the channel above
+# (nearest first), right side of its ring (None ends it past its last device).
 # SUM runs between VSS and the quiet mirror node, because 3.7 fF to rstlate
-# put 7 fC on it at every reset's release.
+# put 7 fC on it at every reset's release. The bank's plate runs between
+# pbias and QOUT: beside rstlate it took 12 to 14 fC at each release. rstlate
+# has no track among the nmos row's sources and drains, where it met tap1.
+# The holder row's SUM track lies next to its VDD track, and the quiet pbias
+# is the top track of the pmos row: SUM once ran on the holder's lowest
+# track, above FRZ on the pmos row's top one, and took 0.36 fF from it.
 # The script checks that rings and devices keep apart when sizes change.
 INTEGRATOR_ROWS = [
-    ("nmos", 87.5, "n", ["VSS", "SUM", "mirror", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
-                       "hsense", "hnsrc", "hleft", "hturn"] + TAPS,
-     ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "rstlate", "FRZB", "hleft", "hturn"], 220.0),
-    ("nunits", 108.0, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 402.0),
-    ("pmos", 122.5, "p", ["VDD", "SUM", "mirror", "tail", "first", "QOUT", "pbias", "plate", "rstlate", "QSENSE",
-                        "hsense", "hpsrc"],
-     ["SENSE", "VSUM", "VBP", "drive", "pbias", "RNG", "RSTI", "RSTIB", "FRZ"], None),
-    ("holder", 149.0, "p", ["VDD", "hleft", "htail", "hright", "hstack", "SUM"], ["hsense", "hsum", "VBH", "hold", "hleft"], 318.0),
-    ("punits", 179.5, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 402.0),
+    ("nmos", None, "n", ["VSS", "SUM", "mirror", "first", "cut", "zero", "VCL", "pbias", "plate", "QOUT"] + TAPS,
+     ["mirror", "first", "VBN", "RNG", "RNGB", "RSTI", "RSTC", "RSTM", "RSTMB", "rstlate"], None),
+    ("nholder", None, "n", ["VSS", "hleft", "hcas", "hturn", "QSENSE", "hsense", "hnsrc", "rstlate"], ["hleft", "htail", "RSTI", "FRZB"], None),
+    ("nunits", None, "n", ["VSS", "hright", "hold", "hnsrc"], ["hright", "VSS"], 402.0),
+    ("pmos", None, "p", ["VDD", "SUM", "mirror", "tail", "first", "pbias", "plate", "QOUT", "rstlate", "QSENSE",
+                       "hsense", "hpsrc"],
+     ["SENSE", "VSUM", "VBP", "drive", "RNG", "RSTI", "RSTIB", "FRZ", "pbias"], None),
+    ("holder", None, "p", ["VDD", "SUM", "hleft", "htail", "hright", "hstack"], ["hsense", "hsum", "VBH", "hold", "hleft"], None),
+    ("punits", None, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 402.0),
 ]
 
 UNITS_N = ["VSS", "VSS"] + ["hright", "VSS"] * 4     # dummy, then eight units
@@ -302,21 +308,27 @@ INTEGRATOR_DEVICES = [
     ("xm11", "nmos", 98.0, "n", 0.42, 0.15, ["RNGB"], ["plate", "QOUT"], False),
     ("xm13", "nmos", 100.0, "n", 0.84, 0.15, ["RSTI"], ["QOUT", "SUM"], False),
     ("xm14", "nmos", 102.0, "n", 0.42, 0.15, ["rstlate"], ["SUM", "SUM"], False),
-    ("xm16", "nmos", 104.0, "n", 0.42, 0.15, ["RSTI"], ["rstlate", "VSS"], False),
-    ("xh11", "nmos", 106.0, "n", 0.42, 0.15, ["RSTI"], ["QSENSE", "hsense"], False),
-    ("xh8", "nmos", 108.0, "n", 0.42, 0.15, ["FRZB"], ["hnsrc", "VSS"], False),
+    ("xm16", "nholder", None, "n", 0.42, 0.15, ["RSTI"], ["rstlate", "VSS"], False),
+    ("xh11", "nholder", None, "n", 0.42, 0.15, ["RSTI"], ["QSENSE", "hsense"], False),
+    ("xh8", "nholder", None, "n", 0.42, 0.15, ["FRZB"], ["hnsrc", "VSS"], False),
 ] + [
-    (f"xs{k}", "nmos", 108.0 + 4 * k, "n", 0.84, 0.15, ["RSTI"], [f"tap{k}", "QOUT"], False) for k in range(1, 10)
+    (f"xs{k}", "nmos", 108.0 + 4 * k, "n", 1.04, 0.15, ["RSTI"], [f"tap{k}", "QOUT"], False) for k in range(1, 10)
 ] + [
     (f"xd{k}", "nmos", 110.0 + 4 * k, "n", 0.42, 0.15, ["rstlate"], [f"tap{k}", f"tap{k}"], False) for k in range(1, 10)
 ] + [
-    ("xm19", "nmos", 148.8, "n", 4, 0.15, ["RSTI"], ["plate", "QOUT"], False),
-    # holder mirror pair between dummies whose three terminals share a net
-    ("xh5 xh6", "nmos", 152.0, "n", 8, 16, ["hleft"] * 3 + ["hturn"], ["hleft", "hleft", "VSS", "hturn", "hturn"], False),
+    # reset clamps
+    ("xmc1", "nmos", None, "n", 10, 0.15, ["RSTC"], ["QOUT", "VCL"], False),
+    ("xmc2", "nmos", None, "n", 10, 0.15, ["RSTC"], ["SUM", "VCL"], False),
+    ("xmc3", "nmos", None, "n", 1, 0.15, ["RSTC"], ["first", "mirror"], False),
+    ("xmc4", "nmos", None, "n", 4, 0.15, ["RSTM"], ["zero", "VCL"], False),
+    ("xmc5", "nmos", None, "n", 8, 0.15, ["RSTMB"], ["first", "cut"], False),
+    ("xh13", "nholder", None, "n", 8, 4, ["htail"], ["hcas", "hturn"], False),
+    # holder mirror pair, xh5 outside xh6, between dummies whose three terminals share a net
+    ("xh5 xh6", "nholder", None, "n", 8, 16, ["hleft"] * 6, ["hleft", "hleft", "VSS", "hcas", "VSS", "hleft", "hleft"], False),
     # holder NMOS units: dummy, xn1..xn8 | xn17 | xn9..xn16, dummy
-    ("xn1-8", "nunits", 86.0, "n", 2, 16, ["VSS"] + ["hright"] * 8, UNITS_N, False),
-    ("xn17", "nunits", 234.5, "n", 2, 16, ["hright"], ["hold", "hnsrc"], False),
-    ("xn9-16", "nunits", 252.7, "n", 2, 16, ["hright"] * 8 + ["VSS"], UNITS_N[::-1], False),
+    ("xn1-8", "nunits", 86.0, "n", 4, 16, ["VSS"] + ["hright"] * 8, UNITS_N, False),
+    ("xn17", "nunits", 234.5, "n", 4, 16, ["hright"], ["hold", "hnsrc"], False),
+    ("xn9-16", "nunits", 252.7, "n", 4, 16, ["hright"] * 8 + ["VSS"], UNITS_N[::-1], False),
     # OTA and switches, PMOS
     ("xm1 xm2", "pmos", 86.0, "p", 10, 0.5, ["SENSE", "VSUM", "VSUM", "SENSE"], ["mirror", "tail", "first", "tail", "mirror"], True),
     ("xm3", "pmos", 91.0, "p", 12.5, 2, ["VBP", "VBP"], ["tail", "VDD", "tail"], True),
@@ -328,17 +340,16 @@ INTEGRATOR_DEVICES = [
     ("xh7", "pmos", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
     ("xm17", "pmos", 111.0, "p", 0.84, 0.15, ["RSTIB"], ["QOUT", "SUM"], False),
     ("xm18", "pmos", 113.0, "p", 0.42, 0.15, ["RSTI"], ["SUM", "SUM"], False),
-    ("xm20", "pmos", 115.0, "p", 8, 0.15, ["RSTIB"], ["plate", "QOUT"], False),
     # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
     ("xh10", "holder", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
-    ("xh1 xh2", "holder", 108.5, "p", 4, 8, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
+    ("xh1 xh2", "holder", 108.5, "p", 8, 16, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
      ["hleft", "hleft", "htail", "hright", "htail", "hleft", "hleft"], True),
-    ("xh3 xh4", "holder", 165.0, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
-    ("xh9", "holder", 210.0, "p", 20, 20, ["hold"] * 4, ["VDD"] * 5, True),
+    ("xh3 xh4", "holder", None, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
+    ("xh9", "holder", None, "p", 20, 20, ["hold"] * 4, ["VDD"] * 5, True),
     # holder PMOS units: dummy, xp1..xp8 | xp17 | xp9..xp16, dummy
-    ("xp1-8", "punits", 86.0, "p", 3, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
-    ("xp17", "punits", 234.5, "p", 3, 16, ["hturn"], ["hold", "hpsrc"], False),
-    ("xp9-16", "punits", 252.7, "p", 3, 16, ["hturn"] * 8 + ["VDD"], UNITS_P[::-1], False),
+    ("xp1-8", "punits", 86.0, "p", 6, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
+    ("xp17", "punits", 234.5, "p", 6, 16, ["hturn"], ["hold", "hpsrc"], False),
+    ("xp9-16", "punits", 252.7, "p", 6, 16, ["hturn"] * 8 + ["VDD"], UNITS_P[::-1], False),
 ]
 
 # resistors, left to right: the compensation zero xrz (res_high_po, two
@@ -346,7 +357,7 @@ INTEGRATOR_DEVICES = [
 # segments from x = RES_X: xr12 (26, ending at SUM), the shunt xr1..xr10 (six
 # each) and xr11 (26). Bodies stand from y = RES_Y; SUM's two ends meet.
 RES_Z_X, RES_X, RES_Y, RES_PITCH = 86.0, 91.0, 14.75, 1.2
-RES_CHANNEL = ["VSS", "first", "zero", "drive", "pbias", "SUM"] + TAPS + ["QOUT", "QSENSE", "hsense", "hsum"]
+RES_CHANNEL = ["VSS", "cut", "zero", "drive", "pbias", "SUM"] + TAPS + ["QOUT", "QSENSE", "hsense", "hsum"]
 BIAS_R = series("xrg", "drive", "pbias", 4, 33.9)
 SHUNT = sum((series(f"xr{k}", (["SUM"] + TAPS)[k - 1], (TAPS + ["QOUT"])[k - 1], 6, 51.95) for k in range(1, 11)), [])
 XR11 = series("xr11", "QSENSE", "hsense", 26, 52.115)
@@ -412,7 +423,7 @@ def draw_integrator(layout):
     top.channel("res", RES_Y - 3.0, RES_CHANNEL, -TRACK)
     resistor_ring = (ROW_X, 0.0, RES_X + len(RES_ARRAY) * RES_PITCH + 1.5, 71.0)
     draw_rows(top, INTEGRATOR_ROWS, INTEGRATOR_DEVICES, ROW_X, resistor_ring)
-    top.resistors(RES_Z_X, RES_Y, 2.0, "high", 1.0, series("xrz", "first", "zero", 2, 3.0), "res")
+    top.resistors(RES_Z_X, RES_Y, 2.0, "high", 1.0, series("xrz", "cut", "zero", 2, 3.0), "res")
     top.resistors(RES_X, RES_Y, RES_PITCH, "xhigh", 0.35, RES_ARRAY, "res")
     top.ring(*resistor_ring, "p", "VSS", "res")
 

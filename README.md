@@ -38,10 +38,10 @@ has a bias line of its own for the same reason.
           slow servo to VAN                             20 ns CR
           └──slow copy x1/16──► SUM ─► charge_integrator ──QOUT──► peak_hold ──► PEAK
                                         82 fF | 1.34 pF, shunt in ten taps,
-                                        NMOS reset, baseline holder
+                                        two-phase reset to VCL, baseline holder
                                                   ▲ freeze
                                         freeze_comparator (QOUT above VSUM)
- IBIAS ─► bias_gen ─► VBH (always on), VBN, VBP, VAN, VSUM   EN, RST, RANGE ─► control ─► every block
+ IBIAS ─► bias_gen ─► VBH (always on), VBN, VBP, VAN, VSUM, VCL   EN, RST, RANGE ─► control ─► every block
  HIT, CLK, RST ─► pulse_width logic ─► WIDTH[7:0], DONE   (ramp stretcher not built)
 ```
 
@@ -53,6 +53,17 @@ stays at VAN, and after EN rises the internal reset is held while the gated
 bias lines recharge, by a timer that charges 1.5 pF from a copy of IBIAS
 (on VBH, which stays alive while EN is low) up to VDD/3, so that its time
 follows IBIAS and not the process.
+
+A reset works in two phases inside RST's 50 ns. For its first 18 to 23 ns
+QOUT, SUM and the bank are clamped to VCL, a low-impedance copy of VSUM (an
+lvt diode at VSUM's density and 80 uA, on 10 pF) that takes the reset's
+charge, PEAK is cleared onto the clamped QOUT, and the OTA is parked near its
+rest: its first stage sits on its mirror's diode and the Miller capacitor's
+inner plate is clamped while QOUT falls. For the rest of the reset only the
+small switches between SUM and QOUT, on the shunt's taps, on PEAK and on the
+holder's input stay closed, and the OTA settles the last tens of millivolts
+in unity feedback, so it never slews the 0.9 V it did before (datasheet,
+section 10).
 
 Each block is one hand-written SPICE subcircuit in `cells/`, and the top level
 is `cells/okelo_pulse.spice`. input_mirror and charge_integrator are drawn by
@@ -98,32 +109,32 @@ figures.
 | Row | Limit | tt | Range over the corners | State |
 |---|---|---|---|---|
 | Whole chain, six bursts, 2 ns arrival jitter | 6 | 6 | 6 at every corner | met |
-| Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.753 | 0.670 (ss_hot) to 0.848 (ff_cold) | met |
-| Charge gain, bright | 39.95 to 54.05 uV/fC | 46.7 | 41.1 (ss_hot) to 53.3 (ff_cold) | met |
-| Gain, ten mismatch samples | as above | 0.708 to 0.778 mV/fC, 44.1 to 47.0 uV/fC | | met |
+| Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.747 | 0.666 (ss_hot) to 0.839 (ff_cold) | met |
+| Charge gain, bright | 39.95 to 54.05 uV/fC | 46.6 | 41.1 (ss_hot) to 53.3 (ff_cold) | met |
+| Gain, ten mismatch samples | as above | 0.710 to 0.761 mV/fC, 45.7 to 47.6 uV/fC | | met |
 | INL, sensitive / bright | 2% of 1 V | 0.27 / 0.08% | 0.21 to 0.34% / 0.07 to 0.20% | met |
 | Held peak error | 20 mV | 6.3 mV | 1.3 to 13.9 mV (ff_hot) | met |
-| Held peak, ten mismatch samples | 20 mV | 3.4 to 11.1 mV | | met |
+| Held peak, ten mismatch samples | 20 mV | 3.7 to 14.7 mV | | met |
 | Droop in 1 us at 125 C | 5 mV | 0.08 mV | 0.07 to 0.10 mV | met |
 | Hit delay at 20 mV overdrive | 10 ns | 3.2 ns | 2.9 to 3.6 ns | met |
-| Hit offset sigma, 30 samples | 5 mV | 3.6 mV | | met |
-| Integrator margin, sensitive / bright | 55 deg | 87 / 71 deg | 86 to 90 / 68 to 74 deg | met |
+| Hit offset sigma, 30 samples | 5 mV | 3.2 mV | | met |
+| Integrator margin, sensitive / bright | 55 deg | 87 / 75 deg | 86 to 91 / 66 to 75 deg | met |
 | Anode loop margin, seven points | 45 deg | 89.4 deg | 89.2 to 89.4 deg | met |
 | Peak detector margin | 45 deg | 59.0 deg | 47.1 (ff_hot) to 70.5 deg | met |
-| Baseline holder margin | 45 deg | 67.3 deg | 64.7 to 72.2 deg | met |
-| Integrator 100 ns after reset, against its operating point, sensitive / bright | 10 mV | 4.6 / 10.6 mV | 4.6 to 22.9 (ss_hot) / 9.7 to 13.0 mV (ff_hot) | open |
-| Same, sensitive, ten mismatch samples | 10 mV | 4.0 to 9.9 mV | | met, by 0.1 mV (design note 43) |
-| PEAK 100 ns after reset, sensitive / bright | 10 mV | 4.8 / 5.3 mV | 2.9 to 7.5 / 0.8 to 8.8 mV | met |
-| Power, idle | 1.1 mW | 0.510 mW | | met |
-| Noise charge, stretch | 3 fC rms | 37 fC | 28 to 47 fC | missed, gates nothing |
-| Model gain against the transistors, sensitive / bright | 5% | 0.50 / 1.38% | 0.50 to 1.77 / 1.27 to 1.53% | met |
+| Baseline holder margin | 45 deg | 53.5 deg | 49.6 (ss_cold) to 59.9 deg | met |
+| Integrator 100 ns after reset, against its operating point, sensitive / bright | 10 mV | 4.0 / 10.4 mV | 4.0 to 9.2 (ss_hot) / 7.9 to 15.8 mV (ff_hot) | met / open |
+| Same, sensitive, ten mismatch samples | 10 mV | 2.6 to 6.3 mV | | met |
+| PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.6 / 2.8 mV | 2.3 to 4.2 / 2.7 to 5.6 mV | met |
+| Power, idle | 1.1 mW | 0.657 mW | | met |
+| Noise charge, stretch | 3 fC rms | 38 fC | 28 to 49 fC | missed, gates nothing |
+| Model gain against the transistors, sensitive / bright | 5% | 0.48 / 1.35% | 0.27 to 2.36 / 1.24 to 1.52% | met |
 | Digitizer logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | met |
 | Digitizer logic after the flow: violations | 0 | 0 | | met |
 | Setup / hold slack, slow corner, 5% derate | 0 ns | 14.2 / 0.23 ns | | met |
 | Setup / hold slack, fast corner, 5% derate | 0 ns | 15.4 / 0.14 ns | | met |
 
 The project's own rows and figures of the same run are below. ANODE is back
-within 2.2 to 2.6 mV of rest (sensitive) and 1.8 to 7.9 mV (bright) at the
+within 2.1 to 2.6 mV of rest (sensitive) and 1.8 to 7.9 mV (bright) at the
 release of a reset 150 ns after a full-scale pulse, and within 0.7 mV of its
 rest 1.9 us after EN rises, at every corner.
 
@@ -131,8 +142,9 @@ rest 1.9 us after EN rises, at every corner.
 |---|---|---|---|---|
 | Two-cell burst 2 us after EN rises | 2 | 2 | 2 | met |
 | Internal reset released after EN rises | 1.5 us | 1.00 us | 0.95 (ff_hot) to 1.09 us (ss_cold) | met |
-| QOUT's rest after wake-up, sensitive / bright | 10 mV | 49 / 2.7 mV | 12 to 64 (ff_cold) / 0.3 to 5.3 mV | open / met |
-| Holder offset, three sigma of 30 samples | 5 mV | 7.0 mV | | open |
+| QOUT's rest after wake-up, sensitive / bright | 10 mV | 1.1 / 0.9 mV | 1.1 to 18.4 (ss_hot) / 0.6 to 3.5 mV | open / met |
+| QOUT from its rest, 100 ns to 1 us after a reset, sensitive / bright | 10 mV | 13.8 / 10.6 mV | 5.8 to 20.1 / 8.2 to 16.3 mV (ff_hot) | open |
+| Holder offset, three sigma of 30 samples | 5 mV | 5.08 mV | | open |
 
 The bright range's four-cell burst in the chain reads 0.7 to 1.8 points below
 its one-cell burst (design note 38), and every burst passes at every corner.
@@ -149,14 +161,18 @@ passes at four corners and fails at ss_cold; a cell 900 ns after RANGE changed
 under a reset passes at every corner, but after a change to sensitive QOUT's
 rest reads 23 to 53 mV off and HIT rises once without light).
 
-The standing current that the anode's recovery needs (28 uA) raises the idle
-power to 0.51 mW and gives way on the noise stretch row, which gates nothing.
-The reset rows miss because the integrator's reset, in which the OTA follows
-with unity feedback and slews QOUT and the peak detector's hold down, is still
-ringing at the release at the slow corners, and because the level a reset
-leaves is up to 13 mV from QOUT's operating point; the reset is the next
-issue. The reset mismatch row is met in this run by 0.1 mV with a new draw of
-its samples, where earlier draws missed it (design note 43). The failures met
+The standing current that the anode's recovery needs (28 uA) and the reset's
+clamp level VCL (80 uA) raise the idle power to 0.66 mW, and the standing
+current gives way on the noise stretch row, which gates nothing. The
+integrator's level 100 ns after a reset is met at every corner and over the
+mismatch samples in the sensitive range. In the bright range, and over the
+microsecond after the release in both ranges, QOUT follows the slow copy
+while the anode loop recovers from the full-scale pulse before the reset
+(ANODE 11 to 13 mV low in the bright range 250 ns after it); a reset with no
+pulse before it stays within 4 mV of rest, and a reset 2 us after the pulse
+reads within 3 mV in the bright range (design note 50). Those rows, QOUT's
+rest after wake-up and the holder's offset (5.08 mV at three sigma against
+5 mV) stand in `signoff/pending`. The failures met
 so far are in `doc/design_notes.rst`, and the review of each change in
 `doc/design_review.rst`. `doc/crossings.rst`, `doc/startup.rst` and
 `doc/records.rst` hold the records made outside CI.
