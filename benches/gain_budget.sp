@@ -51,8 +51,10 @@ xieb   sieb   qieb   vdd    budget_integrator range=1
 vieb   sieb   nieb   0
 bieb   nieb   0      i = 665e-15/22e-9 * exp(-max(time-100e-9, 0)/22e-9) * (1 - exp(-max(time-100e-9, 0)/0.1e-9))
 
-* operating point by dynamic gmin stepping, as in the model's deck
-.option gminsteps=1
+* The block integrators start the operating point's search with their reset
+* clamps off; at ss_cold source stepping still loses them (design notes 51).
+.nodeset v(xirs.rstc)=0 v(xirs.rstm)=0 v(xirb.rstc)=0 v(xirb.rstm)=0
++ v(xies.rstc)=0 v(xies.rstm)=0 v(xieb.rstc)=0 v(xieb.rstm)=0
 
 * input mirror, anode step from idle
 .param step_sensitive = 15u

@@ -962,6 +962,9 @@ current instead of three. At each reset's start the clamp lifts VCL, and SUM
 with it, by 0.1 to 0.2 V, which reaches the anode through the slow copy and
 its common gate as a spike of 3 to 7 uA for about 0.3 ns; at ff_cold one
 spike passed the burst detector's level, a twentieth of the largest current.
-A spike of a femtocoulomb is no light, so a rise that falls back within 2 ns
-is no longer taken for a burst (a microcell's pulse lasts tens of
-nanoseconds), with a test of both.
+A spike of a femtocoulomb is no light, so a rise that carries less than a
+tenth of a microcell (30 fC) in the 20 ns after it is no longer taken for a
+burst, with a test of both. A first rule, a rise that falls back within
+2 ns, lost the one-cell burst after the overload in ``make records``: at a
+twentieth of the overload's peak that burst's current stands above the level
+for less than 2 ns.

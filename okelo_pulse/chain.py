@@ -27,7 +27,8 @@ BURSTS_PER_RANGE = 3
 ARRIVAL_CURRENT = 1e-6
 ARRIVAL_SHARE = 0.05
 QUIET_TIME = 100e-9
-SHORTEST_BURST = 2e-9
+SMALLEST_BURST = 30e-15
+BURST_WINDOW = 20e-9
 
 
 @dataclasses.dataclass
@@ -58,17 +59,16 @@ def burst_starts(time, current):
     A burst starts where the anode current rises through a twentieth of its
     largest value after staying below it for the quiet time, so that a slow
     tail wandering about a fixed level is not taken for a new burst. A rise
-    that falls back within the shortest burst is no light: the reset's clamp
-    gives the anode a spike of a few microamperes for a fraction of a
-    nanosecond, where a microcell's pulse lasts tens of nanoseconds.
+    that carries less than a tenth of a microcell in the next 20 ns is no
+    light: the reset's clamp gives the anode a spike of a few microamperes
+    for a fraction of a nanosecond, about a femtocoulomb.
     """
     level = max(ARRIVAL_CURRENT, ARRIVAL_SHARE * float(np.max(current)))
     rises = crossings(time, current, level)
     falls = crossings(time, current, level, rising=False)
     starts = []
     for moment in rises:
-        after = falls[falls > moment]
-        if len(after) and after[0] - moment < SHORTEST_BURST:
+        if integral(time, current, moment, moment + BURST_WINDOW) < SMALLEST_BURST:
             continue
         before = falls[falls < moment]
         if not starts or (len(before) and moment - before[-1] > QUIET_TIME and before[-1] > starts[-1]):

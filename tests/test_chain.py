@@ -97,14 +97,14 @@ def test_slow_tail_about_the_arrival_level_is_one_burst():
 
 
 
-def test_reset_spike_is_no_burst_but_a_short_cell_is():
+def test_reset_spike_is_no_burst_but_one_cell_is():
     time, current, qout, peak, hit, reset = synthetic()
     height = 0.08 * current.max()
     for spike in (600e-9, 1650e-9, 2650e-9):
         current[(time >= spike) & (time < spike + 0.4e-9)] += height
     assert chain.burst_starts(time, current) == pytest.approx(BURSTS, abs=1e-9)
-    short = (time >= 2800e-9) & (time < 2805e-9)
-    current[short] += height
+    after = time >= 2800e-9
+    current[after] += CELL / TAU * np.exp(-(time[after] - 2800e-9) / TAU)
     starts = chain.burst_starts(time, current)
     assert len(starts) == 4 and starts[-1] == pytest.approx(2800e-9, abs=1e-9)
 
