@@ -12,14 +12,14 @@ holds the anode near VAN and makes two copies of its current; its input
 units have a cascode of their own, so that the slow copy, which sinks from
 SUM, keeps its ratio at full scale. The fast copy is
 shaped by a 20 ns CR high-pass and compared with VTH. The slow copy, scaled
-1/16, is integrated on a switched MIM feedback capacitor (82 fF in effect in
-the sensitive range, 1.34 pF in the bright range) with a poly shunt and a
+1/16, is integrated on a switched MIM feedback capacitor (84 fF in effect in
+the sensitive range, 1.35 pF in the bright range) with a poly shunt and a
 baseline holder, and a peak detector holds the integrator's maximum until
-RST. The charge gain reads 0.753 mV/fC at tt in the sensitive range (four
-microcells full scale; 0.670 to 0.848 mV/fC over the corners) and 46.7 uV/fC
-in the bright range (64 microcells; 41.1 to 53.3 uV/fC), against the
-specification's centres of 0.76 mV/fC and 47 uV/fC (section 4, the
-clean-clone run on d3aea00).
+RST, which clears both in two phases (section 10). The charge gain reads
+0.747 mV/fC at tt in the sensitive range (four microcells full scale; 0.666
+to 0.839 mV/fC over the corners) and 46.6 uV/fC in the bright range (64
+microcells; 41.1 to 53.3 uV/fC), against the specification's centres of
+0.76 mV/fC and 47 uV/fC (section 4, the clean-clone run on 0fba371).
 
 ::
 
@@ -61,8 +61,8 @@ digitizer logic ``pulse_width`` are listed below.
        reset is held for 0.95 to 1.09 us (wake bench, five corners)
    * - RST
      - in
-     - 1 clears the integrator, the peak hold and the digitizer logic, at
-       least 50 ns; assert it once after power-up, since with EN tied high
+     - 1 clears the integrator, the peak hold (in two phases, section 10)
+       and the digitizer logic, at least 50 ns; assert it once after power-up, since with EN tied high
        the wake-up timer follows VDD and does not hold the reset
    * - QOUT
      - out
@@ -139,13 +139,14 @@ with their reasons (section 9).
 
 .. include:: datasheet_figures.rst
 
-The sensitive range's feedback capacitance is 82.1 fF at tt in the model
-bench (extracted core, 72.8 to 92.5 fF over the corners): 66.4 fF of MIM,
-which the kit's cap corner moves, and about 15.7 fF of extracted wiring and
-plate edge, which no corner moves. A 10% error in that wiring would move Cf
-by 1.7% and the charge gain by as much the other way, so the gain rows'
-margins (1.4% for the bright range at ff_cold, the tightest) are bounded by
-the wiring's own spread, which the kit does not model.
+The sensitive range's feedback capacitance is 83.6 fF at tt in the model
+bench (extracted core, 74.6 to 93.8 fF over the corners): 66.4 fF of MIM,
+which the kit's cap corner moves, and about 17.2 fF of extracted wiring,
+plate edge and the reset clamp's junction on SUM, which no corner moves. A
+10% error in that part would move Cf by 2.1% and the charge gain by as much
+the other way, so the gain rows' margins (1.5% for the bright range at
+ff_cold, the tightest) are bounded by the wiring's own spread, which the kit
+does not model.
 
 The logic rows come from the ``logic`` and ``logic_flow`` benches, which run
 once. The flow's slow corner is the kit's ss Liberty at 100 C and 1.60 V and
@@ -195,7 +196,10 @@ a stretch row and gates nothing).
 input_mirror and charge_integrator are drawn by ``layout/okelo_core.py``.
 The feedback unit sits in the centre of a 3 x 3 array of dummies inside a
 frame of four plates that form the bright range's part, and the mirror's
-units are interdigitated with dummies. Each block has zero DRC errors in
+units are interdigitated with dummies. The reset's clamp switches stand in
+the integrator's NMOS row, and its control lines keep away from SUM, the
+shunt's taps and the bank's plate (0.16 fF or less from any of them to any
+of those nodes in the extraction). Each block has zero DRC errors in
 KLayout and Magic and matches its schematic in netgen, and its own
 configuration holds its loop's phase margin on the extraction. The DRC runs
 are the kit's rule decks without the antenna rules, which were not run.
@@ -240,7 +244,7 @@ burst's anode current seen through the shunt's decay. The ``model`` bench
 runs those block benches and the gain bench on the same corner's netlists
 and prints the model's error against the transistors. The table below gives
 the model bench's figures at every corner in the clean-clone ``.ci/run`` on
-commit d3aea00 (extracted core).
+commit 0fba371 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -254,40 +258,40 @@ commit d3aea00 (extracted core).
      - Error sens. (%)
      - Error bright (%)
    * - tt
-     - 82.1
-     - 3.86
-     - 0.756
-     - 0.753
-     - 0.50
-     - 1.38
+     - 83.6
+     - 3.94
+     - 0.743
+     - 0.747
+     - 0.47
+     - 1.35
    * - ss_cold
-     - 92.0
-     - 6.52
-     - 0.683
-     - 0.672
-     - 1.61
-     - 1.29
+     - 93.3
+     - 6.23
+     - 0.673
+     - 0.668
+     - 0.62
+     - 1.23
    * - ss_hot
-     - 92.5
-     - 6.42
-     - 0.677
-     - 0.670
-     - 1.13
-     - 1.53
+     - 93.8
+     - 6.19
+     - 0.667
+     - 0.666
+     - 0.27
+     - 1.50
    * - ff_cold
-     - 72.8
-     - 2.21
+     - 74.6
+     - 2.40
+     - 0.822
      - 0.839
-     - 0.848
-     - 1.04
-     - 1.27
+     - 2.00
+     - 1.25
    * - ff_hot
-     - 74.3
-     - 2.17
-     - 0.813
-     - 0.828
-     - 1.77
-     - 1.53
+     - 75.9
+     - 2.35
+     - 0.799
+     - 0.818
+     - 2.36
+     - 1.52
 
 The model does not yet compute the comparator's offset, the mirror's
 mismatch, the droop or the noise, and the long records (linearity over 200
@@ -308,10 +312,10 @@ reset (section 10), QOUT's rest after wake-up (up to 18.4 mV at ss_hot,
 sensitive), the holder's offset (5.08 mV at three sigma against 5 mV) and
 the digitizer's stretcher. The sensitive range's level after a reset is met
 at every corner (4.0 to 9.2 mV) and over the ten mismatch samples (2.6 to
-6.3 mV). The records run outside CI (``doc/records.rst``) adds the recovery
-from three times full scale at ss_cold, and QOUT's rest and one false hit
-after RANGE changed to sensitive under a reset. The bright four-cell burst
-reads 0.7 to 1.8 points below the one-cell burst (design note 38) and
+6.3 mV). The records run outside CI (``doc/records.rst``) adds QOUT's rest and one
+false hit after RANGE changed to sensitive under a reset, and the gain
+budget's deck, which loses its operating point at ss_cold. The bright four-cell burst
+reads 0.8 to 1.9 points below the one-cell burst (design note 38) and
 passes at every corner.
 
 10. Reset
@@ -360,7 +364,7 @@ reset: RST must be asserted once after power-up.
 The project's own rows whose benches cost more than they guard run outside
 CI, by ``make records`` (``doc/records.rst``, generated from the run, misses
 included). The table gives their worst figure over the five corners in the
-run on commit 688c80a (extracted core, other blocks schematic).
+run on commit 50819141bf43 (extracted core, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -376,11 +380,11 @@ run on commit 688c80a (extracted core, other blocks schematic).
      - met
    * - range_rest_sensitive (QOUT's rest after a change to sensitive)
      - at most 10 mV
-     - 52.8 mV (ff_hot), 22.9 at best (ss_cold)
+     - 51.5 mV (ff_hot), 18.5 at best (ss_cold)
      - open
    * - range_rest_bright
      - at most 10 mV
-     - 1.8 mV (ss_hot)
+     - 2.3 mV (ss_hot)
      - met
    * - range_false_hits
      - at most 0
@@ -388,18 +392,19 @@ run on commit 688c80a (extracted core, other blocks schematic).
      - open
    * - overload_recovery (one cell 500 ns after three times full scale)
      - at least 2
-     - 0 at ss_cold, 2 elsewhere
-     - open
+     - 2 at every corner
+     - met
    * - gain_budget_closure_sensitive
      - at most 3%
-     - 1.38% (ff_cold)
-     - met
+     - 92.5% (ss_cold, operating point lost), 0.65% at the other corners
+     - open
    * - gain_budget_closure_bright
      - at most 3%
-     - 0.065% (ff_hot)
-     - met
+     - 196.9% (ss_cold, operating point lost), 0.032% at the other corners
+     - open
 
 ``doc/crossings.rst`` (``make crossings``) and ``doc/startup.rst`` (``make
 startup``) hold the block benches at the corner crossings and the start-up
 from a supply ramp; both were made on an earlier circuit, at commit
-fddd0368884a, as each says, and were not run again for this one.
+fddd0368884a, as each says, and were not run again for this one; their
+decks have not run with the reset's clamp switches.

@@ -687,7 +687,7 @@ to VCL. Those changes were not given to a reviewer again.
      - The pair stays lvt and is 16/16 um; a cascode on xh6 and mirrors of
        twice the area remove most of the systematic part (design note 47).
      - holder_loop bench: 5.08 mV at three sigma of 30 samples at tt (7.0
-       before; pending, holder_offset), holder margin 49.6 to 59.9 degrees
+       before; pending, holder_offset), holder margin 49.6 to 60.0 degrees
        over the corners (64.7 to 72.2 before).
    * - R2
      - The wake-up reset gets no first phase: RSTI stays high from EN low
@@ -697,7 +697,7 @@ to VCL. Those changes were not given to a reviewer again.
      - serious
      - Not built. The timer ends the reset about 1 us after EN rises, two of
        xrg's time constants; the wake bench reads the rest 1.9 us after EN.
-     - wake bench: both bursts pass at every corner; QOUT's rest reads 1.1
+     - wake bench: both bursts pass at every corner; QOUT's rest reads 2.0
        to 18.4 mV from before EN fell (11.6 to 63.6 before this change),
        listed as wake_rest_sensitive.
    * - R3
@@ -725,7 +725,7 @@ to VCL. Those changes were not given to a reviewer again.
        Vsd at ff_hot and QOUT reads -23 mV 100 ns after the release.
      - minor
      - No change: the pair's well is at VDD in the integrator.
-     - reset bench at ff_hot: the sensitive reading is 5.2 mV.
+     - reset bench at ff_hot: the sensitive reading is 5.3 mV.
    * - R6
      - VCL rises 112 to 133 mV in the dump, and with 2.2 to 3.0 kOhm on
        about 14 pF it still stands 36 to 56 mV high at the end of the first
@@ -734,7 +734,7 @@ to VCL. Those changes were not given to a reviewer again.
      - VCL now runs at 80 uA from a diode four times as wide, so it returns
        in about 7 ns (design note 45's deck: 27 mV high at the first
        phase's end at ss_hot instead of 61 mV).
-     - reset bench; power row 0.657 mW at tt against 1.1 mW (0.510 mW
+     - reset bench; power row 0.624 mW at tt against 1.1 mW (0.510 mW
        before).
    * - R7
      - The error budget has no margin at ss_hot: -5.2 mV 100 ns after the
@@ -742,7 +742,7 @@ to VCL. Those changes were not given to a reviewer again.
      - minor
      - The release step and the control lines' coupling were budgeted on the
        extracted integrator (design notes 46 and 49).
-     - reset bench: 9.2 mV at ss_hot, sensitive, the largest of the five
+     - reset bench: 9.1 mV at ss_hot, sensitive, the largest of the five
        corners, and 2.6 to 6.3 mV over the ten mismatch samples at tt.
 
 The findings of the earlier review that this change answers are below.
@@ -763,8 +763,8 @@ The findings of the earlier review that this change answers are below.
      - The reset bench reads every row against QOUT's operating point (PEAK
        has no DC path, so against QOUT's too), and an own row follows QOUT's
        distance from it from 100 ns to 1 us after the early release.
-     - reset bench: reset_distance_sensitive 5.8 to 20.2 mV and
-       reset_distance_bright 8.2 to 16.3 mV, both listed: a copy of the deck
+     - reset bench: reset_distance_sensitive 6.1 to 20.3 mV and
+       reset_distance_bright 8.2 to 16.4 mV, both listed: a copy of the deck
        without the burst stays within 4 mV, and the rest is the slow copy
        following the anode loop's recovery (design note 50).
    * - 25
@@ -789,10 +789,11 @@ The findings of the earlier review that this change answers are below.
        the OTA is parked, then only the small switches (design notes 44 and
        45). SUM no longer rises in the reset (100 mV for a few ns at VCL's
        peak), so the holder's filter was left without a switch of its own.
-     - reset bench: reset_integrator_sensitive 3.9 to 9.2 mV over the
+     - reset bench: reset_integrator_sensitive 3.9 to 9.1 mV over the
        corners (4.6 to 22.9 before), met; reset_integrator_bright 7.9 to
-       15.7 mV, listed, its early reading set by the anode loop's recovery
-       (design note 50); make records for the overload's recovery.
+       15.8 mV, listed, its early reading set by the anode loop's recovery
+       (design note 50); make records on 50819141bf43: the cell after three times full
+       scale passes at every corner, ss_cold included (0 of 2 before).
    * - 27
      - Every reset leaves QOUT at SUM while the rest is SUM plus the holder's
        offset; holder_offset 9.2 mV at three sigma; one reset mismatch

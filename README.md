@@ -21,10 +21,10 @@ fast copy is turned around by a PMOS mirror into a load resistor, shaped by a
 20 ns CR high-pass and compared with VTH. The input units' drain has a
 cascode of its own, so that it rises only by that cascode's overdrive when
 the anode rises at full scale, and the slow copy, whose drain is SUM itself,
-keeps its ratio well enough that the bright four-cell burst reads only 0.7
-to 1.8 points below the one-cell burst (design note 38). The slow copy, scaled 1/16, is
-integrated on a MIM feedback capacitor of 66 fF drawn, 82 fF in effect at tt
-with its wiring (gain budget bench, extracted core; 1.34 pF in the bright
+keeps its ratio well enough that the bright four-cell burst reads only 0.8
+to 1.9 points below the one-cell burst (design note 38). The slow copy, scaled 1/16, is
+integrated on a MIM feedback capacitor of 66 fF drawn, 84 fF in effect at tt
+with its wiring (model bench, extracted core; 1.35 pF in the bright
 range) with a 23 MOhm poly shunt and a baseline holder, and a peak
 detector holds the integrator's maximum until RST. The slow copy's standing
 current is returned from a PMOS on VBH, the line of the standing current
@@ -37,7 +37,7 @@ has a bias line of its own for the same reason.
  (4 pF)   7.2 pF anode-to-gate,                         PMOS mirror, 80 kOhm,     ▲ VTH
           slow servo to VAN                             20 ns CR
           └──slow copy x1/16──► SUM ─► charge_integrator ──QOUT──► peak_hold ──► PEAK
-                                        82 fF | 1.34 pF, shunt in ten taps,
+                                        84 fF | 1.35 pF, shunt in ten taps,
                                         two-phase reset to VCL, baseline holder
                                                   ▲ freeze
                                         freeze_comparator (QOUT above VSUM)
@@ -77,7 +77,7 @@ listed below.
 | VTH | in | hit threshold, 0 to 0.5 V above VSS |
 | RANGE | in, static | 0 sensitive, 1 bright; changed only while RST is high |
 | EN | in, static | 0 powers down all but the anode loop, the references and the wake-up timer's divider and comparator (about 4.5 uA at tt), and holds both resets; the reset is held for 0.95 to 1.09 us after EN rises (wake bench, five corners) |
-| RST | in | 1 clears the integrator and the peak hold, at least 50 ns; assert it once after power-up, since with EN tied high the wake-up timer follows VDD and does not hold the reset |
+| RST | in | 1 clears the integrator and the peak hold in two phases, at least 50 ns (datasheet, section 10); assert it once after power-up, since with EN tied high the wake-up timer follows VDD and does not hold the reset |
 | QOUT | out | integrator output, rest level near 0.46 V, 1 V full scale |
 | PEAK | out | held maximum of QOUT, reset to QOUT |
 | HIT | out | high while F is above VTH |
@@ -95,7 +95,7 @@ stretcher is not built, so the chain does not run the digitizer yet
 ## 2. Results
 
 The table gives the typical figures and the range over the five corners of
-the clean-clone run of `.ci/run` on commit d3aea00, which runs `signoff run`
+the clean-clone run of `.ci/run` on commit 0fba371, which runs `signoff run`
 on the three configurations in `signoff/`; later commits change only the
 documents. input_mirror and
 charge_integrator are simulated from Magic's extraction of their layout, and
@@ -112,22 +112,22 @@ figures.
 | Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.747 | 0.666 (ss_hot) to 0.839 (ff_cold) | met |
 | Charge gain, bright | 39.95 to 54.05 uV/fC | 46.6 | 41.1 (ss_hot) to 53.3 (ff_cold) | met |
 | Gain, ten mismatch samples | as above | 0.710 to 0.761 mV/fC, 45.7 to 47.6 uV/fC | | met |
-| INL, sensitive / bright | 2% of 1 V | 0.27 / 0.08% | 0.21 to 0.34% / 0.07 to 0.20% | met |
+| INL, sensitive / bright | 2% of 1 V | 0.13 / 0.10% | 0.11 to 0.22% / 0.09 to 0.21% | met |
 | Held peak error | 20 mV | 6.3 mV | 1.3 to 13.9 mV (ff_hot) | met |
 | Held peak, ten mismatch samples | 20 mV | 3.7 to 14.7 mV | | met |
-| Droop in 1 us at 125 C | 5 mV | 0.08 mV | 0.07 to 0.10 mV | met |
+| Droop in 1 us at 125 C | 5 mV | 0.07 mV | 0.06 to 0.10 mV | met |
 | Hit delay at 20 mV overdrive | 10 ns | 3.2 ns | 2.9 to 3.6 ns | met |
 | Hit offset sigma, 30 samples | 5 mV | 3.2 mV | | met |
-| Integrator margin, sensitive / bright | 55 deg | 87 / 75 deg | 86 to 91 / 66 to 75 deg | met |
+| Integrator margin, sensitive / bright | 55 deg | 87 / 68 deg | 86 to 91 / 65 to 73 deg | met |
 | Anode loop margin, seven points | 45 deg | 89.4 deg | 89.2 to 89.4 deg | met |
 | Peak detector margin | 45 deg | 59.0 deg | 47.1 (ff_hot) to 70.5 deg | met |
-| Baseline holder margin | 45 deg | 53.5 deg | 49.6 (ss_cold) to 59.9 deg | met |
-| Integrator 100 ns after reset, against its operating point, sensitive / bright | 10 mV | 4.0 / 10.4 mV | 4.0 to 9.2 (ss_hot) / 7.9 to 15.8 mV (ff_hot) | met / open |
+| Baseline holder margin | 45 deg | 53.5 deg | 49.6 (ss_cold) to 60.0 deg | met |
+| Integrator 100 ns after reset, against its operating point, sensitive / bright | 10 mV | 3.9 / 10.4 mV | 3.9 to 9.1 (ss_hot) / 7.9 to 15.8 mV (ff_hot) | met / open |
 | Same, sensitive, ten mismatch samples | 10 mV | 2.6 to 6.3 mV | | met |
-| PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.6 / 2.8 mV | 2.3 to 4.2 / 2.7 to 5.6 mV | met |
-| Power, idle | 1.1 mW | 0.657 mW | | met |
+| PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.6 / 2.8 mV | 2.3 to 4.3 / 2.6 to 5.6 mV | met |
+| Power, idle | 1.1 mW | 0.624 mW | | met |
 | Noise charge, stretch | 3 fC rms | 38 fC | 28 to 49 fC | missed, gates nothing |
-| Model gain against the transistors, sensitive / bright | 5% | 0.48 / 1.35% | 0.27 to 2.36 / 1.24 to 1.52% | met |
+| Model gain against the transistors, sensitive / bright | 5% | 0.47 / 1.35% | 0.27 to 2.36 / 1.23 to 1.52% | met |
 | Digitizer logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | met |
 | Digitizer logic after the flow: violations | 0 | 0 | | met |
 | Setup / hold slack, slow corner, 5% derate | 0 ns | 14.2 / 0.23 ns | | met |
@@ -142,27 +142,28 @@ rest 1.9 us after EN rises, at every corner.
 |---|---|---|---|---|
 | Two-cell burst 2 us after EN rises | 2 | 2 | 2 | met |
 | Internal reset released after EN rises | 1.5 us | 1.00 us | 0.95 (ff_hot) to 1.09 us (ss_cold) | met |
-| QOUT's rest after wake-up, sensitive / bright | 10 mV | 1.1 / 0.9 mV | 1.1 to 18.4 (ss_hot) / 0.6 to 3.5 mV | open / met |
-| QOUT from its rest, 100 ns to 1 us after a reset, sensitive / bright | 10 mV | 13.8 / 10.6 mV | 5.8 to 20.1 / 8.2 to 16.3 mV (ff_hot) | open |
+| QOUT's rest after wake-up, sensitive / bright | 10 mV | 2.0 / 1.0 mV | 2.0 to 18.4 (ss_hot) / 0.6 to 3.5 mV | open / met |
+| QOUT from its rest, 100 ns to 1 us after a reset, sensitive / bright | 10 mV | 14.0 / 10.7 mV | 6.1 to 20.3 / 8.2 to 16.4 mV (ff_hot) | open |
 | Holder offset, three sigma of 30 samples | 5 mV | 5.08 mV | | open |
 
-The bright range's four-cell burst in the chain reads 0.7 to 1.8 points below
+The bright range's four-cell burst in the chain reads 0.8 to 1.9 points below
 its one-cell burst (design note 38), and every burst passes at every corner.
-The bright gain keeps 1.4% at ff_cold and 3.0% at ss_hot (design note 43), and
+The bright gain keeps 1.5% at ff_cold and 2.9% at ss_hot (design note 43), and
 its margins cannot be made much larger: the feedback capacitance alone spans a
-ratio of about 1.29 over the corners against the window's 1.353, and 16 fF of
-the sensitive range's 82 fF is extracted wiring whose own spread no corner
+ratio of about 1.29 over the corners against the window's 1.353, and 17 fF of
+the sensitive range's 84 fF is extracted wiring whose own spread no corner
 models (datasheet, section 4). The gain budget, the recovery from three times
 full scale and the range change are run outside CI by `make records`; their
-rows and figures, misses included, are in `doc/records.rst` (`make records` on
-commit 688c80a, whose circuit this commit keeps: the gain budget closes within
-1.4% sensitive and 0.07% bright; a cell 500 ns after three times full scale
-passes at four corners and fails at ss_cold; a cell 900 ns after RANGE changed
-under a reset passes at every corner, but after a change to sensitive QOUT's
-rest reads 23 to 53 mV off and HIT rises once without light).
+rows and figures, misses included, are in `doc/records.rst` (`make records`
+on commit 50819141bf43, whose circuit this commit keeps: a cell 500 ns after
+three times full scale passes at every corner; a cell 900 ns after RANGE
+changed under a reset passes at every corner, but after a change to
+sensitive QOUT's rest reads 18 to 51 mV off and HIT rises once without
+light; the gain budget closes within 0.65% sensitive and 0.03% bright at
+four corners, and its deck loses its operating point at ss_cold).
 
 The standing current that the anode's recovery needs (28 uA) and the reset's
-clamp level VCL (80 uA) raise the idle power to 0.66 mW, and the standing
+clamp level VCL (80 uA) raise the idle power to 0.62 mW, and the standing
 current gives way on the noise stretch row, which gates nothing. The
 integrator's level 100 ns after a reset is met at every corner and over the
 mismatch samples in the sensitive range. In the bright range, and over the
@@ -200,8 +201,8 @@ Both first install the Python packages they use (numpy, scipy, pytest and
 matplotlib, and the klayout module for the layout script) where they are
 missing, and draw the GDS of the two drawn blocks. `.ci/run` installs any
 missing system tools and then calls `make test`. On a clean clone with an
-empty HOME, `.ci/run` on commit d3aea00 took 18.4 minutes on
-8 cores and 127 CPU-minutes (user time of `time .ci/run`), against
+empty HOME, `.ci/run` on commit 0fba371 took 14.7 minutes on
+8 cores and 101 CPU-minutes (user time of `time .ci/run`), against
 30 minutes and 200 CPU-minutes, so that it also fits inside CI's 120 minutes
 on a 2-core machine.
 
