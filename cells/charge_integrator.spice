@@ -60,7 +60,7 @@ xm12 plate   RNG     QOUT   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.1
 * the bank, whose plate meets SUM in the bright range and QOUT in the
 * sensitive one. 'first' sits on the mirror's diode, so the output stage
 * stays near its rest and puts only its imbalance into the clamp. While QOUT
-* falls (RSTM, the clamp's first 12 ns) the Miller capacitor's inner plate is
+* falls (RSTM, the clamp's first 7 ns) the Miller capacitor's inner plate is
 * clamped too and cut from 'first', which would otherwise be pulled to 50 mV
 * and let the output PMOS source milliamperes into the clamp. The capacitor
 * then takes its rest charge from 'first' while QOUT is still clamped.

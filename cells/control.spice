@@ -83,7 +83,7 @@ xi5 RSTIB RSTI  VDD VSS control_inv
 * RSTC rises with RSTI and falls once a 40 fF MIM, charged from twice the
 * timer's copy of IBIAS, crosses an inverter's threshold; it falls at once
 * with RSTI, so a short reset never ends inside the clamp. RSTM, which holds
-* the Miller capacitor, ends after about 8 ns on a ramp of its own, so that
+* the Miller capacitor, ends after about 7 ns on a ramp of its own, so that
 * the capacitor takes its rest charge while QOUT is still clamped.
 xmd1 dsrc    line_p  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.8 uA
 xmd2 dcap    RSTIB   dsrc    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
