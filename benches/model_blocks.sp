@@ -19,7 +19,7 @@ iirb   nirb   0      pulse(0 66.5u 100n 100p 100p 9.9n 1)
 
 * Dynamic gmin stepping finds this deck's operating point: at ss_cold source
 * stepping failed and the sensitive integrator was found at VDD (design
-* notes, Operating points of the block decks).
+* notes 51).
 .option gminsteps=1
 
 * input mirror, anode step from idle

@@ -7,10 +7,11 @@
 * Each range then takes two full-scale bursts: the first reset 0.1 us after
 * its burst, the second 2 us after, and both outputs are read 100 ns after
 * the reset ends, against QOUT's operating point. QOUT's distance from that
-* rest is also followed from 100 ns to 1 us after the first release. PEAK has no DC path, so
-* its rest is QOUT's. There is no power-on reset: any reset's release error
-* decays with the shunt (about 2 us sensitive, 30 us bright), so a rest read
-* after one is not the rest, and the reset clears whatever PEAK starts at.
+* rest is also followed from 100 ns to 1 us after the first release. PEAK
+* has no DC path, so its rest is QOUT's. There is no power-on reset: any
+* reset's release error decays with the shunt (about 2 us sensitive, 30 us
+* bright), so a rest read after one is not the rest, and the reset clears
+* whatever PEAK starts at.
 
 .include sipm.spice
 .include frontend.spice

@@ -24,6 +24,19 @@ xmnb Y  B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xmnc Y  C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends control_nor3
 
+* reset phase: high from RSTI's rise until a MIM of the given side, charged
+* from the timer's current line, crosses an inverter's threshold; low at once
+* with RSTI
+.subckt control_phase RSTIB LINE Y VDD VSS params: side=4.3
+xmsrc src  LINE  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.8 uA
+xmon  ramp RSTIB src VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmclr ramp RSTIB VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears 40 fF within 1 ns
+xc    ramp VSS   sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+xi1   ramp low   VDD VSS control_inv
+xi2   low  high  VDD VSS control_inv
+xg    RSTIB high Y VDD VSS control_nor2
+.ends control_phase
+
 .subckt control RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB RSTC RSTM RSTMB FRZ FRZB VBH VDD VSS
 
 * range and enable buffers
@@ -80,25 +93,13 @@ xg1 RST   wake  ENB  RSTIB VDD VSS control_nor3
 xi5 RSTIB RSTI  VDD VSS control_inv
 
 * clamp phases, the first 20 ns of every reset
-* RSTC rises with RSTI and falls once a 40 fF MIM, charged from twice the
-* timer's copy of IBIAS, crosses an inverter's threshold; it falls at once
-* with RSTI, so a short reset never ends inside the clamp. RSTM, which holds
-* the Miller capacitor, ends after about 7 ns on a ramp of its own, so that
-* the capacitor takes its rest charge while QOUT is still clamped.
-xmd1 dsrc    line_p  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.8 uA
-xmd2 dcap    RSTIB   dsrc    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmd3 dcap    RSTIB   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears 40 fF within 1 ns
-xcd  dcap    VSS     sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3                                           $ 40 fF
-xi8  dcap    dlow    VDD VSS control_inv
-xi9  dlow    dhigh   VDD VSS control_inv
-xg5  RSTIB   dhigh   RSTC  VDD VSS control_nor2
-xmd4 msrc    line_p  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.8 uA
-xmd5 mcap    RSTIB   msrc    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmd6 mcap    RSTIB   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm  mcap    VSS     sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6                                           $ 15 fF
-xi11 mcap    mlow    VDD VSS control_inv
-xi12 mlow    mhigh   VDD VSS control_inv
-xg6  RSTIB   mhigh   RSTM  VDD VSS control_nor2
+* RSTC lasts while a 40 fF MIM charges from twice the timer's copy of IBIAS;
+* it falls at once with RSTI, so a short reset never ends inside the clamp.
+* RSTM, which holds the Miller capacitor, ends after about 7 ns on a 15 fF
+* ramp of its own, so that the capacitor takes its rest charge while QOUT is
+* still clamped.
+xpc RSTIB line_p RSTC VDD VSS control_phase side=4.3
+xpm RSTIB line_p RSTM VDD VSS control_phase side=2.6
 xi10 RSTM    RSTMB   VDD VSS control_inv
 
 * The holder is frozen while the reset is active or QOUT stands above SUM, so
@@ -111,10 +112,10 @@ cw1 RNG   VSS 5f
 cw2 RNGB  VSS 5f
 cw3 RSTI  VSS 5f
 cw4 RSTIB VSS 5f
+cw5 FRZ   VSS 5f
+cw6 FRZB  VSS 5f
 cw7 RSTC  VSS 5f
 cw8 RSTM  VSS 5f
 cw9 RSTMB VSS 5f
-cw5 FRZ   VSS 5f
-cw6 FRZB  VSS 5f
 
 .ends control
