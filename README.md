@@ -96,8 +96,9 @@ stretcher is not built, so the chain does not run the digitizer yet
 
 The table gives the typical figures and the range over the five corners of
 the clean-clone run of `.ci/run` on commit 0fba371, which runs `signoff run`
-on the three configurations in `signoff/`; later commits change only the
-documents. input_mirror and
+on the three configurations in `signoff/`; later commits change the
+documents, and 43d893c draws the two reset phases in control as one
+subcircuit, whose clean-clone run gave every figure of the table unchanged. input_mirror and
 charge_integrator are simulated from Magic's extraction of their layout, and
 the other blocks from their schematics with junction areas and estimated
 wire loads; signoff labels such rows "on the schematic" because not every
@@ -201,8 +202,8 @@ Both first install the Python packages they use (numpy, scipy, pytest and
 matplotlib, and the klayout module for the layout script) where they are
 missing, and draw the GDS of the two drawn blocks. `.ci/run` installs any
 missing system tools and then calls `make test`. On a clean clone with an
-empty HOME, `.ci/run` on commit 0fba371 took 14.7 minutes on
-8 cores and 101 CPU-minutes (user time of `time .ci/run`), against
+empty HOME, `.ci/run` on commit 43d893c took 13.9 minutes on
+8 cores and 97 CPU-minutes (user time of `time .ci/run`), against
 30 minutes and 200 CPU-minutes, so that it also fits inside CI's 120 minutes
 on a 2-core machine.
 
