@@ -243,30 +243,38 @@ def draw_peak(errors, caption):
     return figure
 
 
-def delay_name(overdrive):
-    """The comparator bench's figure at that overdrive; 20 mV is the hit_delay row's."""
-    return "delay_ns" if overdrive == 20 else f"delay_{overdrive}mv_ns"
+THRESHOLDS = {"low": "VTH 50 mV", "high": "VTH 0.5 V"}
+
+
+def delay_name(threshold, overdrive):
+    """The comparator bench's figure at that threshold and overdrive."""
+    return f"delay_{threshold}_ns" if overdrive == 20 else f"delay_{threshold}_{overdrive}mv_ns"
 
 
 def read_comparator(run):
     delays = {}
     for corner in run.corners("hit_delay"):
         path = run.file("comparator", corner, "run.log")
-        found = printed(path, r"^(delay_(?:\d+mv_)?ns)\s*=\s*(\S+)")
-        missing = [delay_name(overdrive) for overdrive in OVERDRIVES_MV if delay_name(overdrive) not in found]
+        found = printed(path, r"^(delay_\w+_ns)\s*=\s*(\S+)")
+        names = {threshold: [delay_name(threshold, overdrive) for overdrive in OVERDRIVES_MV] for threshold in THRESHOLDS}
+        missing = [name for row in names.values() for name in row if name not in found]
         if missing:
             raise BadInput(
-                f"{path} has no {', '.join(missing)}: that run predates the overdrive steps of "
+                f"{path} has no {', '.join(missing)}: that run predates the two thresholds of "
                 "benches/comparator.sp; run the comparator bench again, or leave the figure out with --only"
             )
-        delays[corner] = [found[delay_name(overdrive)] for overdrive in OVERDRIVES_MV]
+        delays[corner] = {threshold: [found[name] for name in row] for threshold, row in names.items()}
     return delays, run.caption(["hit_delay"], "comparator", list(delays))
 
 
 def draw_comparator(delays, caption):
     figure, axis = plt.subplots(figsize=(WIDTH, 4.2))
-    for corner, values in delays.items():
-        axis.plot(OVERDRIVES_MV, values, "o-", linewidth=1, markersize=4, label=corner)
+    styles = {"low": "o-", "high": "s--"}
+    for index, (corner, curves) in enumerate(delays.items()):
+        color = f"C{index}"
+        for threshold, values in curves.items():
+            axis.plot(OVERDRIVES_MV, values, styles[threshold], color=color, linewidth=1, markersize=4,
+                      label=f"{corner}, {THRESHOLDS[threshold]}")
     axis.plot([20], [HIT_DELAY_LIMIT_NS], "v", color="tab:red", label=f"limit at 20 mV, {HIT_DELAY_LIMIT_NS:g} ns")
     axis.set_xscale("log")
     axis.set_xticks(OVERDRIVES_MV, [str(overdrive) for overdrive in OVERDRIVES_MV])
@@ -274,8 +282,8 @@ def draw_comparator(delays, caption):
     axis.set_ylabel("F crossing VTH to HIT at VDD/2 (ns)")
     axis.set_ylim(bottom=0)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    figure.suptitle(f"Hit comparator delay against overdrive, 12 kOhm source, 20 fF load\n{caption}", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    figure.suptitle(f"Hit comparator delay against overdrive, 68 kOhm source, 20 fF load\n{caption}", fontsize=9)
     return figure
 
 
