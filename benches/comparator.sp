@@ -43,9 +43,9 @@ vfh   fhd   0   pwl(0 0 100n 0 101n {vth_high+overdrive}
 rfh   fhd   fh  68k
 
 * comparators
-xlow  fl vthl hitl vbp vdd 0 hit_comparator
+xlow  fl vthl hitl vbp eni vdd 0 hit_comparator
 chitl hitl  0   20f
-xhigh fh vthh hith vbp vdd 0 hit_comparator
+xhigh fh vthh hith vbp eni vdd 0 hit_comparator
 chith hith  0   20f
 
 .tran 20p 600n

@@ -20,7 +20,7 @@ xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB RSTC RSTM RSTMB FRZ FRZB VB
 xin   ANODE ANODE SLOW FAST VAN VBN VBP VBH RNG RNGB ENI ENB VDD VSS input_mirror
 vslow SUM SLOW 0
 xfs   FAST F VBN VDD VSS fast_shaper
-xcmp  F VTH HIT VBP VDD VSS hit_comparator
+xcmp  F VTH HIT VBP ENI VDD VSS hit_comparator
 xint  SUM SUM QOUT QOUT VSUM VCL VBN VBP VBH RNG RNGB RSTI RSTIB RSTC RSTM RSTMB FRZ FRZB VDD VSS charge_integrator
 xpk   QOUT PEAK PEAK VBN VBP RSTI RSTIB VDD VSS peak_hold
 xfz   QOUT VSUM ABOVE VBP VDD VSS freeze_comparator

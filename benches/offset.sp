@@ -23,7 +23,7 @@ cthr  vth   0   1p
 vf    fd    0   pwl(0 {vth-0.03} 0.2u {vth-0.03} 1.4u {vth+0.03} 2.6u {vth-0.03})
 rf    fd    f   12k
 
-xdut  f vth hit vbp vdd 0 hit_comparator
+xdut  f vth hit vbp eni vdd 0 hit_comparator
 chit  hit   0   20f
 
 .tran 1n 2.6u

@@ -11,7 +11,7 @@ xctl  RANGE EN RST ABOVE RNG RNGB ENI ENB RSTI RSTIB RSTC RSTM RSTMB FRZ FRZB VB
 * fast path
 xin   ANODE ANODE SUM FAST VAN VBN VBP VBH RNG RNGB ENI ENB VDD VSS input_mirror
 xfs   FAST F VBN VDD VSS fast_shaper
-xcmp  F VTH HIT VBP VDD VSS hit_comparator
+xcmp  F VTH HIT VBP ENI VDD VSS hit_comparator
 
 * charge path
 xint  SUM SUM QOUT QOUT VSUM VCL VBN VBP VBH RNG RNGB RSTI RSTIB RSTC RSTM RSTMB FRZ FRZB VDD VSS charge_integrator

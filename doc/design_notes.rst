@@ -968,3 +968,46 @@ burst, with a test of both. A first rule, a rise that falls back within
 2 ns, lost the one-cell burst after the overload in ``make records``: at a
 twentieth of the overload's peak that burst's current stands above the level
 for less than 2 ns.
+
+53. Hit comparator at the top of VTH's range
+============================================
+
+The comparator bench ran VTH at 50 mV alone. Read also with VTH at 0.5 V,
+F stepped through 68 kOhm, the regular-Vt input pair gave 17.05 ns at
+ss_cold, 13.72 ns at tt and 11.37 ns at ff, both at 1.62 V and -40 C
+(signoff sim, schematic). The pair's sources stood near 1.6 V there, so the
+lvt tail left saturation and Y slewed on what current was left.
+
+An lvt pair keeps the sources near 1.3 V at ss_cold, but three limits then
+meet. With VTH at 50 mV at 125 C the pair's sources fall to about 0.7 V,
+and the load's diode X must stay a Vdsat below them, so the load is a wide
+lvt device near weak inversion. In the kit's mismatch the lvt PMOS has 10.9
+mV um against 5.9 for the regular one, and a load in weak inversion reaches
+the input with 1.5 to 2 times its own Vt mismatch, so both need area. The
+load's width then loads Y, whose swing from rest to the inverter's trip is
+most of the delay. A fixed inverter trips outside Y's range at the hot
+corners, because X moves by about 0.1 V over the corners and the inverter's
+threshold does not follow it. Copies of the comparator bench at tt, the four
+sign-off extremes, tt and ff at 1.62 V and -40 C, ff at 1.62 V and 125 C and
+ss at 1.98 V and -40 C gave the steps below, with the offset from signoff
+sim of the offset bench at tt.
+
+* An lvt pair with the old load and inverter met the top, but with VTH at
+  50 mV HIT never rose at 125 C.
+* A 20/0.7 um pair, a 20/0.25 um lvt load and an inverter whose pull-up is
+  starved from VBP, with its NMOS at the load's density so that it trips
+  near X, gave 3.6 to 5.8 ns but 8.9 mV offset sigma. A 16 times larger
+  load in the same deck gave 4.1 mV, so the small load carried most of it.
+* A 24/1 um pair on a 20/1 um load gave 4.4 mV and up to 10.7 ns at
+  ss_hot. Wide, short pairs gave less offset but put the pair in triode at
+  125 C with VTH at 50 mV, 6 to 15 mV of systematic offset.
+* The built circuit has a 48/0.7 um pair, a 48/0.5 um load, both folded in
+  four fingers, and a 60 uA tail: 4.03 mV offset sigma, 7.6 ns at most over
+  those corners with VTH at 50 mV and at 0.5 V, and within 1.8 mV of
+  systematic offset at the sign-off corners (2.8 mV at ff, 1.62 V, 125 C).
+  The power row reads 0.679 mW at tt (0.624 mW before), and the chain's
+  one-cell F pulse at tt is 12% smaller from the pair's input capacitance.
+
+With EN low the starved pull-up is off, and YB drifted from 1.8 to 1.48 V
+in 200 us at tt on leakage, on its way to raising HIT. A PMOS on ENI now
+holds YB at VDD while EN is low.
