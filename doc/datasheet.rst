@@ -49,7 +49,7 @@ digitizer logic ``pulse_width`` are listed below.
      - 5 uA bias current, sunk
    * - VTH
      - in
-     - hit threshold, 0 to 0.5 V above VSS
+     - hit threshold, 40 mV to 0.5 V above VSS
    * - RANGE
      - in, static
      - 0 sensitive, 1 bright, changed only while RST is high
@@ -181,7 +181,8 @@ corner.
 .. image:: comparator_delay.png
 
 The hit comparator's delay against overdrive at each corner, with VTH at
-50 mV.
+50 mV and at 0.5 V, F stepped from rest through 68 kOhm (the shaper's output
+impedance near 10 MHz).
 
 .. image:: noise_tt.png
 

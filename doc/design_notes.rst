@@ -1011,3 +1011,42 @@ sim of the offset bench at tt.
 With EN low the starved pull-up is off, and YB drifted from 1.8 to 1.48 V
 in 200 us at tt on leakage, on its way to raising HIT. A PMOS on ENI now
 holds YB at VDD while EN is low.
+
+The change was reviewed before it landed, with decks of the reviewer's own
+(design review, section 11). The pair's input capacitance, 54 to 68 fF
+against 20 to 29 fF before, divides the shaper's 120 fF: copies of the
+chain bench with the old and the new comparator gave a one-cell F pulse of
+193 and 169 mV at tt, 198 and 175 mV at ss_hot and 109 and 92 mV at
+ff_hot in the sensitive range, against VTH at 40 mV, and every burst of the
+chain passed at those corners and at ss_cold, ff_cold and ff at 1.62 V and
+125 C. After EN rises the comparator stays slow until VBP has recharged:
+in the reviewer's deck at ss_cold a step of F gave no HIT in the first
+0.15 us and 30 ns or more of delay up to 0.3 us, all within the 0.95 to
+1.09 us for which the wake-up timer holds the reset.
+
+54. False operating point in the extracted shunt
+================================================
+
+The first sign-off run with the new comparator lost the gain rows at ff_hot
+and in two mismatch samples, the chain at ff_hot, one reset mismatch sample
+and the model at ff_hot, none of them for a reason of the circuit. Source
+stepping either failed (ff_hot, where the transient fallback then settled in
+a wrong state) or ended in a false solution with the shunt's inner nodes of
+the extracted integrator near 1e8 V. Each xhigh_po body is a resistor whose
+voltage coefficient turns it negative at a few hundred volts, so that at
+large voltages it carries a nearly constant current. Two such segments in
+series with rshunt's 1e-12 S at the node between them form a solution far
+from the real one. Which decks fall into it changes with any change to the
+netlist: six variants of the comparator lost one to five of the 35 gain,
+chain and reset decks, the old comparator lost none, and pivrel = 0.1 or
+klu moved the losses to other decks.
+
+The configuration's rshunt is now 1e13 Ohm, which moves the false solution
+ten times further out. Copies of the operating points of the front end's
+sign-off decks (131 runs, every bench but the comparator, offset, sipm and
+logic ones) found all of them at the right point with the new comparator. With the old
+comparator and 1e13 one gain sample out of 61 decks still fell into it, so
+the value is chosen for this netlist and stays fragile. At tt the gain and
+reset rows moved by 0.2 mV or less. gmin = 1e-11 also found every point,
+but moved reset_distance_sensitive from 14.0 to 8.9 mV, a change of the
+circuit's leakage and not of the solver, and was not kept.

@@ -815,3 +815,26 @@ The findings of the earlier review that this change answers are below.
      - As R1: the systematic part is found (xh6's drain) and cascoded, and
        the mirrors are larger.
      - holder_offset 5.08 mV, listed with this analysis.
+
+11. Review of the hit comparator's input stage
+==============================================
+
+The comparator's new input stage was given, with the requirements and the
+changed block only, to one reviewer who had no part in it, before it
+landed. Its decks and numbers are in design note 53.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - With VTH at 0.5 V the pair's sources reached 1.6 V at ss_cold. The
+       lvt pair's input capacitance shrinks F's one-cell pulse 12% at tt.
+     - serious
+     - lvt pair and load, starved inverter (design note 53).
+     - comparator and chain benches

@@ -74,7 +74,7 @@ listed below.
 |---|---|---|
 | ANODE | in | SiPM anode current, sunk, held near 0.39 V |
 | IBIAS | in | 5 uA bias current, sunk |
-| VTH | in | hit threshold, 0 to 0.5 V above VSS |
+| VTH | in | hit threshold, 40 mV to 0.5 V above VSS |
 | RANGE | in, static | 0 sensitive, 1 bright; changed only while RST is high |
 | EN | in, static | 0 powers down all but the anode loop, the references and the wake-up timer's divider and comparator (about 4.5 uA at tt), and holds both resets; the reset is held for 0.95 to 1.09 us after EN rises (wake bench, five corners) |
 | RST | in | 1 clears the integrator and the peak hold in two phases, at least 50 ns (datasheet, section 10); assert it once after power-up, since with EN tied high the wake-up timer follows VDD and does not hold the reset |
