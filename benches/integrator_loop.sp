@@ -52,8 +52,11 @@ vshift qout    qsense  dc 0
 * QOUT and SUM near rest, by dynamic gmin stepping, and the sensitive top
 * point comes first, from no earlier solution: once the clamps were in the
 * integrator, source stepping failed at ss_cold, and the top point's search
-* after another point's failed at ff_cold (design notes 51).
-.option gminsteps=1
+* after another point's failed at ff_cold (design notes 51). rshunt stays at
+* the 1e12 Ohm these points were found with: under the front end's 1e13 the
+* tt and ff_cold points settled where the loop gain never crosses 1 (design
+* notes 54).
+.option gminsteps=1 rshunt=1e12
 .nodeset v(rstc)=0 v(rstm)=0 v(qout)=0.45 v(sum)=0.45
 
 
