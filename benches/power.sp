@@ -2,6 +2,8 @@
 * power.sp : idle supply power of the enabled chain
 * ---------------------------------------------------------------------------
 * The bench's 5 uA bias source hangs on VDD, so its share is counted too.
+* RST is pulsed first: the held peak has no DC value, and the operating
+* point left PEAK, and with it the peak detector's current, anywhere.
 
 .include sipm.spice
 .include frontend.spice
@@ -9,7 +11,7 @@
 
 vsup  vdd   0    {vdd}
 vcath k     0    23.4
-vrst  rstd  0    0
+vrst  rstd  0    pwl(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0)
 xss   k     as   sipm
 xfs   as    rstd qout peak hit vdd frontend range=0
 

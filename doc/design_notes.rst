@@ -1054,3 +1054,14 @@ same points as before (87.4 and 68.5 degrees at tt). At tt the gain and
 reset rows moved by 0.2 mV or less. gmin = 1e-11 also found every point,
 but moved reset_distance_sensitive from 14.0 to 8.9 mV, a change of the
 circuit's leakage and not of the solver, and was not kept.
+
+55. Idle power set by the held peak
+===================================
+
+The power row read 0.679 mW at tt with rshunt at 1e12 and 0.712 mW with
+1e13 on the same circuit. The operating point had left PEAK at 0.66 V in
+one run and 1.29 V in the other, since a held peak has no DC value, and
+the peak detector's tail current followed it. The power bench now pulses
+RST for 100 ns before it reads the supply from 1 to 2 us, and gives
+0.631 mW at tt with either value of rshunt (copies of the bench, schematic
+with the extracted core).
