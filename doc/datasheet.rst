@@ -16,10 +16,10 @@ shaped by a 20 ns CR high-pass and compared with VTH. The slow copy, scaled
 the sensitive range, 1.35 pF in the bright range) with a poly shunt and a
 baseline holder, and a peak detector holds the integrator's maximum until
 RST, which clears both in two phases (section 10). The charge gain reads
-0.747 mV/fC at tt in the sensitive range (four microcells full scale; 0.666
+0.747 mV/fC at tt in the sensitive range (four microcells full scale; 0.665
 to 0.839 mV/fC over the corners) and 46.6 uV/fC in the bright range (64
 microcells; 41.1 to 53.3 uV/fC), against the specification's centres of
-0.76 mV/fC and 47 uV/fC (section 4, the clean-clone run on 0fba371).
+0.76 mV/fC and 47 uV/fC (section 4, the clean-clone run on 2ce53a0).
 
 ::
 
@@ -245,7 +245,7 @@ burst's anode current seen through the shunt's decay. The ``model`` bench
 runs those block benches and the gain bench on the same corner's netlists
 and prints the model's error against the transistors. The table below gives
 the model bench's figures at every corner in the clean-clone ``.ci/run`` on
-commit 0fba371 (extracted core).
+commit 2ce53a0 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -264,34 +264,34 @@ commit 0fba371 (extracted core).
      - 0.743
      - 0.747
      - 0.47
-     - 1.35
+     - 1.36
    * - ss_cold
      - 93.3
      - 6.23
      - 0.673
      - 0.668
      - 0.62
-     - 1.23
+     - 1.24
    * - ss_hot
      - 93.8
      - 6.19
      - 0.667
-     - 0.666
-     - 0.27
-     - 1.50
+     - 0.665
+     - 0.28
+     - 1.53
    * - ff_cold
      - 74.6
      - 2.40
      - 0.822
      - 0.839
-     - 2.00
-     - 1.25
+     - 2.02
+     - 1.24
    * - ff_hot
      - 75.9
      - 2.35
      - 0.799
      - 0.818
-     - 2.36
+     - 2.35
      - 1.52
 
 The model does not yet compute the comparator's offset, the mirror's
@@ -307,16 +307,16 @@ Every row that is not met, and every part not yet built, stands in
 reason. In the sign-off run of section 4 the main ones are the bright
 range's level 100 ns after a reset 150 ns after a full-scale pulse (10.4 mV
 at tt, up to 15.8 mV at ff_hot), QOUT's distance from its rest over the
-microsecond after that reset (up to 20.1 mV sensitive and 16.3 mV bright),
+microsecond after that reset (up to 20.2 mV sensitive and 16.3 mV bright),
 both set by the anode loop's recovery from the pulse rather than by the
-reset (section 10), QOUT's rest after wake-up (up to 18.4 mV at ss_hot,
+reset (section 10), QOUT's rest after wake-up (up to 18.6 mV at ss_hot,
 sensitive), the holder's offset (5.08 mV at three sigma against 5 mV) and
 the digitizer's stretcher. The sensitive range's level after a reset is met
-at every corner (4.0 to 9.2 mV) and over the ten mismatch samples (2.6 to
-6.3 mV). The records run outside CI (``doc/records.rst``) adds QOUT's rest and one
+at every corner (4.0 to 9.2 mV) and over the ten mismatch samples (3.2 to
+6.8 mV). The records run outside CI (``doc/records.rst``) adds QOUT's rest and one
 false hit after RANGE changed to sensitive under a reset, and the gain
 budget's deck, which loses its operating point at ss_cold. The bright four-cell burst
-reads 0.8 to 1.9 points below the one-cell burst (design note 38) and
+reads 0.8 to 2.3 points below the one-cell burst (design note 38) and
 passes at every corner.
 
 10. Reset

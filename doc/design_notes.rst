@@ -1005,8 +1005,9 @@ sim of the offset bench at tt.
   four fingers, and a 60 uA tail: 4.03 mV offset sigma, 7.6 ns at most over
   those corners with VTH at 50 mV and at 0.5 V, and within 1.8 mV of
   systematic offset at the sign-off corners (2.8 mV at ff, 1.62 V, 125 C).
-  The power row reads 0.679 mW at tt (0.624 mW before), and the chain's
-  one-cell F pulse at tt is 12% smaller from the pair's input capacitance.
+  The power row reads 0.631 mW at tt after a reset (design note 55), and
+  the chain's one-cell F pulse at tt is 12% smaller from the pair's input
+  capacitance.
 
 With EN low the starved pull-up is off, and YB drifted from 1.8 to 1.48 V
 in 200 us at tt on leakage, on its way to raising HIT. A PMOS on ENI now
@@ -1053,7 +1054,9 @@ crossed 1), so it keeps 1e12 by an option line of its own and finds the
 same points as before (87.4 and 68.5 degrees at tt). At tt the gain and
 reset rows moved by 0.2 mV or less. gmin = 1e-11 also found every point,
 but moved reset_distance_sensitive from 14.0 to 8.9 mV, a change of the
-circuit's leakage and not of the solver, and was not kept.
+circuit's leakage and not of the solver, and was not kept. The records',
+crossings' and start-up configurations keep their own options and were not
+run again with the new comparator.
 
 55. Idle power set by the held peak
 ===================================

@@ -22,7 +22,7 @@ fast copy is turned around by a PMOS mirror into a load resistor, shaped by a
 cascode of its own, so that it rises only by that cascode's overdrive when
 the anode rises at full scale, and the slow copy, whose drain is SUM itself,
 keeps its ratio well enough that the bright four-cell burst reads only 0.8
-to 1.9 points below the one-cell burst (design note 38). The slow copy, scaled 1/16, is
+to 2.3 points below the one-cell burst (design note 38). The slow copy, scaled 1/16, is
 integrated on a MIM feedback capacitor of 66 fF drawn, 84 fF in effect at tt
 with its wiring (model bench, extracted core; 1.35 pF in the bright
 range) with a 23 MOhm poly shunt and a baseline holder, and a peak
@@ -44,6 +44,13 @@ has a bias line of its own for the same reason.
  IBIAS ─► bias_gen ─► VBH (always on), VBN, VBP, VAN, VSUM, VCL   EN, RST, RANGE ─► control ─► every block
  HIT, CLK, RST ─► pulse_width logic ─► WIDTH[7:0], DONE   (ramp stretcher not built)
 ```
+
+The hit comparator's input pair is lvt, so that VTH can reach 0.5 V at
+1.62 V and -40 C with the tail still saturated, and its mirror load is a
+wide lvt pair near weak inversion, so that VTH can go down to 40 mV at
+125 C. Its first inverter's pull-up is starved from VBP and its NMOS runs
+at the load's density, so that it trips close to the load's level at every
+corner.
 
 The baseline holder is frozen while the reset is active and while QOUT stands
 more than about 47 mV above VSUM, for at most about 30 us, so it sees only
@@ -95,10 +102,9 @@ stretcher is not built, so the chain does not run the digitizer yet
 ## 2. Results
 
 The table gives the typical figures and the range over the five corners of
-the clean-clone run of `.ci/run` on commit 0fba371, which runs `signoff run`
+the clean-clone run of `.ci/run` on commit 2ce53a0, which runs `signoff run`
 on the three configurations in `signoff/`; later commits change the
-documents, and 43d893c draws the two reset phases in control as one
-subcircuit, whose clean-clone run gave every figure of the table unchanged. input_mirror and
+documents only. input_mirror and
 charge_integrator are simulated from Magic's extraction of their layout, and
 the other blocks from their schematics with junction areas and estimated
 wire loads; signoff labels such rows "on the schematic" because not every
@@ -112,23 +118,23 @@ figures.
 | Whole chain, six bursts, 2 ns arrival jitter | 6 | 6 | 6 at every corner | met |
 | Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.747 | 0.666 (ss_hot) to 0.839 (ff_cold) | met |
 | Charge gain, bright | 39.95 to 54.05 uV/fC | 46.6 | 41.1 (ss_hot) to 53.3 (ff_cold) | met |
-| Gain, ten mismatch samples | as above | 0.710 to 0.761 mV/fC, 45.7 to 47.6 uV/fC | | met |
-| INL, sensitive / bright | 2% of 1 V | 0.13 / 0.10% | 0.11 to 0.22% / 0.09 to 0.21% | met |
+| Gain, ten mismatch samples | as above | 0.708 to 0.764 mV/fC, 45.4 to 48.5 uV/fC | | met |
+| INL, sensitive / bright | 2% of 1 V | 0.15 / 0.11% | 0.11 to 0.22% / 0.10 to 0.21% | met |
 | Held peak error | 20 mV | 6.3 mV | 1.3 to 13.9 mV (ff_hot) | met |
 | Held peak, ten mismatch samples | 20 mV | 3.7 to 14.7 mV | | met |
-| Droop in 1 us at 125 C | 5 mV | 0.07 mV | 0.06 to 0.10 mV | met |
-| Hit delay at 20 mV overdrive | 10 ns | 3.2 ns | 2.9 to 3.6 ns | met |
-| Hit offset sigma, 30 samples | 5 mV | 3.2 mV | | met |
+| Droop in 1 us at 125 C | 5 mV | 0.08 mV | 0.06 to 0.10 mV | met |
+| Hit delay at 20 mV overdrive, VTH 50 mV and 0.5 V | 10 ns | 6.4 ns | 5.4 (ff_cold) to 7.6 ns (ss_hot) | met |
+| Hit offset sigma, 30 samples | 5 mV | 4.0 mV | | met |
 | Integrator margin, sensitive / bright | 55 deg | 87 / 68 deg | 86 to 91 / 65 to 73 deg | met |
 | Anode loop margin, seven points | 45 deg | 89.4 deg | 89.2 to 89.4 deg | met |
 | Peak detector margin | 45 deg | 59.0 deg | 47.1 (ff_hot) to 70.5 deg | met |
-| Baseline holder margin | 45 deg | 53.5 deg | 49.6 (ss_cold) to 60.0 deg | met |
-| Integrator 100 ns after reset, against its operating point, sensitive / bright | 10 mV | 3.9 / 10.4 mV | 3.9 to 9.1 (ss_hot) / 7.9 to 15.8 mV (ff_hot) | met / open |
-| Same, sensitive, ten mismatch samples | 10 mV | 2.6 to 6.3 mV | | met |
-| PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.6 / 2.8 mV | 2.3 to 4.3 / 2.6 to 5.6 mV | met |
-| Power, idle | 1.1 mW | 0.624 mW | | met |
+| Baseline holder margin | 45 deg | 53.5 deg | 49.6 (ss_cold) to 59.9 deg | met |
+| Integrator 100 ns after reset, against its operating point, sensitive / bright | 10 mV | 4.0 / 10.4 mV | 4.0 to 9.2 (ss_hot) / 7.9 to 15.8 mV (ff_hot) | met / open |
+| Same, sensitive, ten mismatch samples | 10 mV | 3.2 to 6.8 mV | | met |
+| PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.6 / 2.8 mV | 2.3 to 4.2 / 2.7 to 5.6 mV | met |
+| Power, idle, after a reset | 1.1 mW | 0.631 mW | | met |
 | Noise charge, stretch | 3 fC rms | 38 fC | 28 to 49 fC | missed, gates nothing |
-| Model gain against the transistors, sensitive / bright | 5% | 0.47 / 1.35% | 0.27 to 2.36 / 1.23 to 1.52% | met |
+| Model gain against the transistors, sensitive / bright | 5% | 0.47 / 1.36% | 0.28 to 2.35 / 1.24 to 1.53% | met |
 | Digitizer logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | met |
 | Digitizer logic after the flow: violations | 0 | 0 | | met |
 | Setup / hold slack, slow corner, 5% derate | 0 ns | 14.2 / 0.23 ns | | met |
@@ -143,11 +149,12 @@ rest 1.9 us after EN rises, at every corner.
 |---|---|---|---|---|
 | Two-cell burst 2 us after EN rises | 2 | 2 | 2 | met |
 | Internal reset released after EN rises | 1.5 us | 1.00 us | 0.95 (ff_hot) to 1.09 us (ss_cold) | met |
-| QOUT's rest after wake-up, sensitive / bright | 10 mV | 2.0 / 1.0 mV | 2.0 to 18.4 (ss_hot) / 0.6 to 3.5 mV | open / met |
-| QOUT from its rest, 100 ns to 1 us after a reset, sensitive / bright | 10 mV | 14.0 / 10.7 mV | 6.1 to 20.3 / 8.2 to 16.4 mV (ff_hot) | open |
+| QOUT's rest after wake-up, sensitive / bright | 10 mV | 1.0 / 0.9 mV | 1.0 to 18.6 (ss_hot) / 0.7 to 3.5 mV | open / met |
+| QOUT from its rest, 100 ns to 1 us after a reset, sensitive / bright | 10 mV | 13.8 / 10.7 mV | 5.9 to 20.2 / 8.2 to 16.3 mV (ff_hot) | open |
 | Holder offset, three sigma of 30 samples | 5 mV | 5.08 mV | | open |
+| Hit delay at 20 mV overdrive, 1.62 V and -40 C, tt / ff | 10 ns | 5.9 ns | 5.7 ns (ff) | met |
 
-The bright range's four-cell burst in the chain reads 0.8 to 1.9 points below
+The bright range's four-cell burst in the chain reads 0.8 to 2.3 points below
 its one-cell burst (design note 38), and every burst passes at every corner.
 The bright gain keeps 1.5% at ff_cold and 2.9% at ss_hot (design note 43), and
 its margins cannot be made much larger: the feedback capacitance alone spans a
@@ -164,7 +171,8 @@ light; the gain budget closes within 0.65% sensitive and 0.03% bright at
 four corners, and its deck loses its operating point at ss_cold).
 
 The standing current that the anode's recovery needs (28 uA) and the reset's
-clamp level VCL (80 uA) raise the idle power to 0.62 mW, and the standing
+clamp level VCL (80 uA), with the hit comparator's 62 uA, raise the idle
+power to 0.63 mW after a reset, and the standing
 current gives way on the noise stretch row, which gates nothing. The
 integrator's level 100 ns after a reset is met at every corner and over the
 mismatch samples in the sensitive range. In the bright range, and over the
@@ -202,8 +210,8 @@ Both first install the Python packages they use (numpy, scipy, pytest and
 matplotlib, and the klayout module for the layout script) where they are
 missing, and draw the GDS of the two drawn blocks. `.ci/run` installs any
 missing system tools and then calls `make test`. On a clean clone with an
-empty HOME, `.ci/run` on commit 43d893c took 13.9 minutes on
-8 cores and 97 CPU-minutes (user time of `time .ci/run`), against
+empty HOME, `.ci/run` on commit 2ce53a0 took 19.9 minutes on
+8 cores and 141 CPU-minutes (user time of `time .ci/run`), against
 30 minutes and 200 CPU-minutes, so that it also fits inside CI's 120 minutes
 on a 2-core machine.
 
