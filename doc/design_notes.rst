@@ -1045,14 +1045,15 @@ klu moved the losses to other decks.
 The configuration's rshunt is now 1e13 Ohm, which moves the false solution
 ten times further out. Copies of the operating points of the front end's
 sign-off decks (131 runs, every bench but the comparator, offset, sipm and
-logic ones) found all of them at the right point with the new comparator. With the old
+logic ones) with the new comparator all completed source stepping with no
+node above 30 V. With the old
 comparator and 1e13 one gain sample out of 61 decks still fell into it, so
 the value is chosen for this netlist and stays fragile. The integrator's
 own loop deck, which has no comparator and finds its points by dynamic gmin
 stepping, lost its tt and ff_cold points under 1e13 (the loop gain never
 crossed 1), so it keeps 1e12 by an option line of its own and finds the
-same points as before (87.4 and 68.5 degrees at tt). At tt the gain and
-reset rows moved by 0.2 mV or less. gmin = 1e-11 also found every point,
+same points as before (87.4 and 68.5 degrees at tt). At tt the reset rows
+moved by 0.2 mV or less and the gains by under 0.01%. gmin = 1e-11 also found every point,
 but moved reset_distance_sensitive from 14.0 to 8.9 mV, a change of the
 circuit's leakage and not of the solver, and was not kept. The records',
 crossings' and start-up configurations keep their own options and were not
