@@ -210,8 +210,9 @@ Both first install the Python packages they use (numpy, scipy, pytest and
 matplotlib, and the klayout module for the layout script) where they are
 missing, and draw the GDS of the two drawn blocks. `.ci/run` installs any
 missing system tools and then calls `make test`. On a clean clone with an
-empty HOME, `.ci/run` on commit 2ce53a0 took 19.9 minutes on
-8 cores and 141 CPU-minutes (user time of `time .ci/run`), against
+empty HOME, `.ci/run` on commit 888d53d took 17.8 minutes on
+8 cores and 124 CPU-minutes (user time of `time .ci/run`), with all 185
+figures as in the run on 2ce53a0 (19.9 minutes, 141 CPU-minutes), against
 30 minutes and 200 CPU-minutes, so that it also fits inside CI's 120 minutes
 on a 2-core machine.
 
