@@ -34,9 +34,10 @@ set wr_singlescale
 set wr_vecnames
 
 * The run holds no pulse, so a 5 us step is enough once the supply is up.
-* The hold node rises with VDD through its 10 pF and, once the freeze has
-* timed out, falls by about 1.1 V in 6.5 ms at tt before QOUT leaves VDD.
-tran 10n 10m 0 5u
+* The hold node rises with VDD through its 30 pF and, once the freeze has
+* timed out, falls by about 1.1 V at the holder's slew before QOUT leaves
+* VDD, which takes some 20 ms at tt, so the run lasts 40 ms.
+tran 10n 40m 0 5u
 
 * failed measures keep these values
 let unmeasured          = -1e30
@@ -52,14 +53,14 @@ let vsum_sensitive_v    = unmeasured
 let vsum_bright_v       = unmeasured
 
 * final values, mean of the last 100 us
-meas tran final_sensitive_v avg v(qouts)         from=9.9m to=10m
-meas tran final_bright_v    avg v(qoutb)         from=9.9m to=10m
-meas tran anode_sensitive_v avg v(ans)           from=9.9m to=10m
-meas tran anode_bright_v    avg v(anb)           from=9.9m to=10m
-meas tran van_sensitive_v   avg v(xfs.xdut.van)  from=9.9m to=10m
-meas tran van_bright_v      avg v(xfb.xdut.van)  from=9.9m to=10m
-meas tran vsum_sensitive_v  avg v(xfs.xdut.vsum) from=9.9m to=10m
-meas tran vsum_bright_v     avg v(xfb.xdut.vsum) from=9.9m to=10m
+meas tran final_sensitive_v avg v(qouts)         from=39.9m to=40m
+meas tran final_bright_v    avg v(qoutb)         from=39.9m to=40m
+meas tran anode_sensitive_v avg v(ans)           from=39.9m to=40m
+meas tran anode_bright_v    avg v(anb)           from=39.9m to=40m
+meas tran van_sensitive_v   avg v(xfs.xdut.van)  from=39.9m to=40m
+meas tran van_bright_v      avg v(xfb.xdut.van)  from=39.9m to=40m
+meas tran vsum_sensitive_v  avg v(xfs.xdut.vsum) from=39.9m to=40m
+meas tran vsum_bright_v     avg v(xfb.xdut.vsum) from=39.9m to=40m
 
 * last exit from the 10 mV band
 let error_sensitive = abs(v(qouts) - final_sensitive_v)

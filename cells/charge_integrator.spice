@@ -195,7 +195,10 @@ xh7  hpsrc   FRZ     VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1
 xh8  hnsrc   FRZB    VSS    VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, drop under 0.1 mV
 
 * hold capacitor and current source into SUM
-xh9  VDD     hold    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=80   l=20   ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 10 pF, inverted at every corner
+* xh9 sets the holder's crossover near 1 kHz (0.8 to 1.8 kHz over the
+* corners), well below the bright range's pole, 1.35 pF against the 23 MOhm
+* shunt near 5 kHz.
+xh9  VDD     hold    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=240  l=20   ad=69.6  as=69.6  pd=480.58 ps=480.58 $ 30 pF, inverted at every corner
 xh10 SUM     hold    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long for Vov near 0.5 V at 125 nA
 
 * The estimated wire loads (10 fF on SUM, 20 fF on QOUT, 5 fF on first, drive

@@ -1069,3 +1069,40 @@ the peak detector's tail current followed it. The power bench now pulses
 RST for 100 ns before it reads the supply from 1 to 2 us, and gives
 0.631 mW at tt with either value of rshunt (copies of the bench, schematic
 with the extracted core).
+
+56. Baseline holder margin in the bright range
+==============================================
+
+The holder_loop bench ran only the sensitive range, and its 49.6 to 60.0
+degrees were that range's. Run in both ranges (signoff sim, drawn
+integrator), the bright loop gave 29.6 degrees at tt, 22.8 at ss_cold and
+42.1 at ff_hot, with the crossover near 3 kHz. Below its pole the
+integrator turns the holder's current into QOUT through the shunt alone, so
+the holder's crossover is the same in both ranges; in the bright range
+1.35 pF against the 23 MOhm shunt puts that pole near 5 kHz, beside the
+crossover, and in the sensitive range the 84 fF puts it near 80 kHz. A
+scratch harness of the bench with the schematic integrator (about 5 degrees
+more than the drawn one) placed the rest of the phase: a 2.5 MOhm filter on
+the QSENSE side instead of 10 MOhm gave 4 to 5 degrees, the SUM filter none,
+and the hold capacitor set the crossover. With 20, 25 and 30 pF the worst
+bright figure over the five corners and tt at 1.98 V and -40 C was 49.5,
+56.3 and 61.2 degrees at typical resistance and capacitance. xh9 is now
+30 pF, as twelve 20 um fingers in a row of their own, since 40 um fingers
+left the middle of the diffusion over 15 um from the ring's taps (Magic's
+LU.3). On the drawn integrator the bench gives 64.9 degrees at tt, 60.2 at
+ss_cold, 63.2 at ff_cold, 67.8 at ss_hot and 72.1 at ff_hot in the bright
+range, and 59.8 to 74.3 over the 30 mismatch samples at tt.
+
+The holder's slew onto its capacitor is three times slower, so the start-up
+from a supply ramp is longer; its record runs 40 ms instead of 10 ms.
+
+The holder's offset, the reset rows and the wake rows at tt, ss_hot, ff_hot
+and ff_cold (signoff sim of the reset and wake benches) moved by at most
+0.8 mV: wake_rest_sensitive reads 14.2 mV at ff_cold against 13.4 before.
+
+In the same bench, three of the 30 mismatch samples at tt read a dead loop
+once the capacitor was larger. Each AC run found its operating point from
+the state that the run before it left, and source stepping from there
+ended in the false solution of note 54, with SUM at 2.86 V. The bench now
+clears that state with reset before each AC run. The other loop decks were
+not checked for the same effect.

@@ -85,7 +85,7 @@ def write(config_path, output, command, commit):
                    f"range settles at {corner_names}, from ``{command}`` (``make startup``) at",
                    f"commit {commit}.", source,
                    "A settle time counts from the end of the ramp until QOUT stays within 10 mV",
-                   "of its final value, the mean of the last 100 us of a 10 ms run."),
+                   "of its final value, the mean of the last 100 us of a 40 ms run."),
         *simple_table(["Figure", "Unit"] + [corner["name"] for corner in corners], figure_rows),
         "",
         "2. Rows",

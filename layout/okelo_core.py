@@ -293,6 +293,7 @@ INTEGRATOR_ROWS = [
      ["SENSE", "VSUM", "VBP", "drive", "RNG", "RSTI", "RSTIB", "FRZ", "pbias"], None),
     ("holder", None, "p", ["VDD", "SUM", "hleft", "htail", "hright", "hstack"], ["hsense", "hsum", "VBH", "hold", "hleft"], None),
     ("punits", None, "p", ["VDD", "hturn", "hold", "hpsrc"], ["hturn", "VDD"], 402.0),
+    ("hcap", None, "p", ["VDD"], ["hold"], None),
 ]
 
 UNITS_N = ["VSS", "VSS"] + ["hright", "VSS"] * 4     # dummy, then eight units
@@ -340,16 +341,18 @@ INTEGRATOR_DEVICES = [
     ("xh7", "pmos", 109.0, "p", 0.42, 0.15, ["FRZ"], ["hpsrc", "VDD"], False),
     ("xm17", "pmos", 111.0, "p", 0.84, 0.15, ["RSTIB"], ["QOUT", "SUM"], False),
     ("xm18", "pmos", 113.0, "p", 0.42, 0.15, ["RSTI"], ["SUM", "SUM"], False),
-    # holder PMOS: input pair ABBA, tail stack, hold capacitor, output source
+    # holder PMOS: output source, input pair ABBA, tail stack
     ("xh10", "holder", 86.0, "p", 0.42, 20, ["hold"], ["SUM", "VDD"], True),
     ("xh1 xh2", "holder", 108.5, "p", 8, 16, ["hleft", "hsense", "hsum", "hsum", "hsense", "hleft"],
      ["hleft", "hleft", "htail", "hright", "htail", "hleft", "hleft"], True),
     ("xh3 xh4", "holder", None, "p", 0.42, 20, ["VBH", "VBH"], ["htail", "hstack", "VDD"], True),
-    ("xh9", "holder", None, "p", 20, 20, ["hold"] * 4, ["VDD"] * 5, True),
     # holder PMOS units: dummy, xp1..xp8 | xp17 | xp9..xp16, dummy
     ("xp1-8", "punits", 86.0, "p", 6, 16, ["VDD"] + ["hturn"] * 8, UNITS_P, False),
     ("xp17", "punits", 234.5, "p", 6, 16, ["hturn"], ["hold", "hpsrc"], False),
     ("xp9-16", "punits", 252.7, "p", 6, 16, ["hturn"] * 8 + ["VDD"], UNITS_P[::-1], False),
+    # hold capacitor, a row of its own: twelve 20 um fingers keep every point
+    # of its diffusion within reach of the ring's taps
+    ("xh9", "hcap", None, "p", 20, 20, ["hold"] * 12, ["VDD"] * 13, True),
 ]
 
 # resistors, left to right: the compensation zero xrz (res_high_po, two
