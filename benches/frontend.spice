@@ -17,6 +17,11 @@ ren    END   en    1k
 rrst   RSTD  rst   1k
 xdut   ANODE ibias vth rng en rst QOUT PEAK HIT VDD 0 okelo_pulse
 cqout  QOUT  0     0.5p
+* The rest's two slow nodes, QOUT and the holder's hold node, as the solver's
+* first guess (near their values at tt); without it one mismatch sample's
+* deck ended in the frozen state of design note 57, QOUT at VDD and the
+* holder off.
+.nodeset v(QOUT)=0.45 v(xdut.xint.hold)=0.5
 cpeak  PEAK  0     0.2p
 chit   HIT   0     20f
 .ends frontend_switched

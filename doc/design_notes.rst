@@ -1106,3 +1106,26 @@ the state that the run before it left, and source stepping from there
 ended in the false solution of note 54, with SUM at 2.86 V. The bench now
 clears that state with reset before each AC run. The other loop decks were
 not checked for the same effect.
+
+57. Operating point of a gain mismatch sample
+=============================================
+
+The clean-clone run after the 30 pF hold capacitor (note 56) lost the gain
+rows in mismatch sample 8 at tt: 0.0001 mV/fC and 0.12 uV/fC. Source
+stepping had failed, and ngspice's transient fallback, 10 us long, had
+ended with QOUT at VDD, the freeze on and the hold node at 1.44 V, a state
+that the freeze's 30 us and the holder's slew keep for milliseconds and
+that is not the circuit's operating point. The same deck with only an op
+command in place of the transient found the right point, so the two
+analyses' operating points take different paths. A scratch harness reran
+the first analysis's operating point of the run's 121 front-end and block
+decks (every bench but the comparator, offset, sipm, model and logic ones,
+each cut to one time step): with the configuration's options only that
+sample failed; without noopiter 13 failed, with rshunt at 1e14 three and
+with dynamic gmin stepping 41. The front end's bench wrapper now gives
+QOUT and the hold node as nodesets, 0.45 V and 0.5 V, and all 121 found
+their points with no node above 30 V and no QOUT above 1.5 V. On a
+two-node latch a nodeset inside a subcircuit chose the latch's state when
+direct iteration ran, and did not when noopiter sent ngspice straight to
+source stepping, so how the nodeset acts here was not shown; as in note
+54, which decks fall into a false point can change with the netlist.
