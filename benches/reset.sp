@@ -67,6 +67,24 @@ reset
 
 * four cells at full scale
 tran 1n 3460n 0 4n
+
+* A failed source stepping falls back to another operating point (QOUT at
+* VDD in one mismatch sample at ss_hot, and in one at tt), and both runs
+* must start from one. The full-scale run is then made once more with the
+* devices' gmin at 1e-15 S instead of 1e-12, which leaves the circuit's
+* currents alone (a femtoampere a volt) but takes source stepping another
+* way (design note 58).
+meas tran rest_s   avg v(qouts) from=0n to=95n
+meas tran rest_b   avg v(qoutb) from=0n to=95n
+let moved_s = abs(rest_s - ($one_base_s_v))
+let moved_b = abs(rest_b - ($one_base_b_v))
+if moved_s > 1e-3 | moved_b > 1e-3
+  echo "The full-scale run started from another operating point than the calibration, and is made again with gmin at 1e-15 S"
+  reset
+  option gmin=1e-15
+  tran 1n 3460n 0 4n
+end
+
 meas tran rest_s   avg v(qouts) from=0n to=95n
 meas tran top_s    max v(qouts) from=1295n to=3295n
 meas tran q_s1     find v(qouts) at=352n
@@ -99,8 +117,6 @@ meas tran sum_b0   avg v(xfb.xfe.xdut.sum) from=0n to=95n
 meas tran sum_b1   max v(xfb.xfe.xdut.sum) from=95n to=200n
 meas tran sum_b2   min v(xfb.xfe.xdut.sum) from=95n to=200n
 
-* A failed source stepping falls back to another operating point (QOUT at
-* VDD in one mismatch sample at ss_hot), and both runs must start from one.
 let moved_s = abs(rest_s - ($one_base_s_v))
 let moved_b = abs(rest_b - ($one_base_b_v))
 if moved_s > 1e-3 | moved_b > 1e-3

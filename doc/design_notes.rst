@@ -1129,3 +1129,20 @@ two-node latch a nodeset inside a subcircuit chose the latch's state when
 direct iteration ran, and did not when noopiter sent ngspice straight to
 source stepping, so how the nodeset acts here was not shown; as in note
 54, which decks fall into a false point can change with the netlist.
+
+58. Operating point of a reset mismatch sample
+==============================================
+
+With the nodesets of note 57, the clean-clone run on d9a1dff found every
+gain sample, but the reset bench's full-scale run of mismatch sample 8 at
+tt, whose operating point is found a second time after the calibration,
+failed source stepping and started from QOUT at VDD; the bench's own check
+flagged it and the row had no value. A scratch harness that cut every
+deck's runs to one time step no longer showed that failure, so it does not
+predict such cases. Copies of the whole deck found the right point with
+gmin at 1e-11 or 1e-15 S or rshunt at 1e12 Ohm. The reset bench now makes
+the full-scale run once more, with gmin at 1e-15 S, when its rest differs
+from the calibration's by over 1 mV, and keeps its check after that; a
+copy of that sample's deck then read a rest within 0.04 mV of the
+calibration's and 2.5 mV on the sensitive reset row. Runs whose first
+attempt finds the right point are unchanged.
