@@ -19,7 +19,7 @@ RST, which clears both in two phases (section 10). The charge gain reads
 0.747 mV/fC at tt in the sensitive range (four microcells full scale; 0.665
 to 0.839 mV/fC over the corners) and 46.6 uV/fC in the bright range (64
 microcells; 41.1 to 53.3 uV/fC), against the specification's centres of
-0.76 mV/fC and 47 uV/fC (section 4, the clean-clone run on 2ce53a0).
+0.76 mV/fC and 47 uV/fC (section 4, the clean-clone run on e708af1).
 
 ::
 
@@ -55,15 +55,24 @@ digitizer logic ``pulse_width`` are listed below.
      - 0 sensitive, 1 bright, changed only while RST is high
    * - EN
      - in, static
-     - 0 powers down all but the anode loop, the references and the wake-up
-       timer's divider and comparator (about 4.5 uA, 8 uW, at tt, from a
-       review deck; not a row), and holds both resets; after EN rises the
-       reset is held for 0.95 to 1.09 us (wake bench, five corners)
+     - 0 powers down the shaper, the comparator, the integrator's OTA and
+       the peak detector, and holds both resets; the anode loop with its
+       28 uA standing current, VAN, VSUM, VCL with its 80 uA clamp, the
+       holder's bias and the wake-up timer's divider and comparator stay on,
+       and no bench reads the supply current with EN low. After EN rises the
+       reset is held for 0.95 to 1.09 us (wake bench, five corners, EN low
+       for 1 us); after a longer EN-low the frozen holder's node drifts on
+       leakage, and a burst fails until the holder has settled as after a
+       power-up (section 11)
    * - RST
      - in
      - 1 clears the integrator, the peak hold (in two phases, section 10)
-       and the digitizer logic, at least 50 ns; assert it once after power-up, since with EN tied high
-       the wake-up timer follows VDD and does not hold the reset
+       and the digitizer logic, at least 50 ns; assert it once after
+       power-up, since with EN tied high the wake-up timer follows VDD and
+       does not hold the reset. After power-up QOUT and PEAK read charge
+       right only once the baseline holder has settled (section 11); a
+       burst before then fails, and RST pulses during that time make it
+       longer, since each freezes the holder
    * - QOUT
      - out
      - integrator output, rest near 0.46 V, 1 V full scale
@@ -72,7 +81,10 @@ digitizer logic ``pulse_width`` are listed below.
      - held maximum of QOUT, reset to QOUT
    * - HIT
      - out
-     - high while the shaped fast copy is above VTH
+     - high while the shaped fast copy is above VTH; the wake-up hold does
+       not gate it, and it can rise once without light while the reset is
+       held after EN rises (wake bench), so it is valid only once the hold
+       has ended
    * - CLK
      - in
      - 50 MHz clock of the digitizer logic
@@ -139,6 +151,16 @@ with their reasons (section 9).
 
 .. include:: datasheet_figures.rst
 
+peak_loop_pm is read while the peak detector tracks a 0.5 V rise in 20 ns,
+43 uA of charging current into its hold capacitor and load; no bench reads
+it at smaller currents. holder_loop_pm is the lesser of the baseline
+holder's two margins, one for each range: in the same run the sensitive
+range gives 76.6 degrees at tt and 74.7 (ss_cold) to 79.5 degrees (ff_hot),
+and the bright range 64.9 degrees at tt and 60.2 (ss_cold) to 72.1 degrees
+(ff_hot), on the extracted integrator. Its 30 pF hold capacitor keeps the
+crossover below the bright range's integrator pole, 1.35 pF against the
+23 MOhm shunt near 5 kHz (design note 56).
+
 The sensitive range's feedback capacitance is 83.6 fF at tt in the model
 bench (extracted core, 74.6 to 93.8 fF over the corners): 66.4 fF of MIM,
 which the kit's cap corner moves, and about 17.2 fF of extracted wiring,
@@ -203,7 +225,10 @@ shunt's taps and the bank's plate (0.16 fF or less from any of them to any
 of those nodes in the extraction). Each block has zero DRC errors in
 KLayout and Magic and matches its schematic in netgen, and its own
 configuration holds its loop's phase margin on the extraction. The DRC runs
-are the kit's rule decks without the antenna rules, which were not run.
+are the kit's rule decks without the antenna rules, which were not run. The
+baseline holder's 30 pF hold capacitor is a row of its own at the top of
+the integrator, twelve 20 um fingers, so that every point of its diffusion
+stays within reach of the ring's taps; the integrator is 401 x 225 um.
 
 .. image:: layout_charge_integrator.png
 
@@ -245,7 +270,7 @@ burst's anode current seen through the shunt's decay. The ``model`` bench
 runs those block benches and the gain bench on the same corner's netlists
 and prints the model's error against the transistors. The table below gives
 the model bench's figures at every corner in the clean-clone ``.ci/run`` on
-commit 2ce53a0 (extracted core).
+commit e708af1 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -263,28 +288,28 @@ commit 2ce53a0 (extracted core).
      - 3.94
      - 0.743
      - 0.747
-     - 0.47
+     - 0.48
      - 1.36
    * - ss_cold
      - 93.3
      - 6.23
      - 0.673
      - 0.668
-     - 0.62
+     - 0.63
      - 1.24
    * - ss_hot
      - 93.8
-     - 6.19
+     - 6.18
      - 0.667
      - 0.665
      - 0.28
      - 1.53
    * - ff_cold
      - 74.6
-     - 2.40
+     - 2.39
      - 0.822
      - 0.839
-     - 2.02
+     - 2.01
      - 1.24
    * - ff_hot
      - 75.9
@@ -307,16 +332,16 @@ Every row that is not met, and every part not yet built, stands in
 reason. In the sign-off run of section 4 the main ones are the bright
 range's level 100 ns after a reset 150 ns after a full-scale pulse (10.4 mV
 at tt, up to 15.8 mV at ff_hot), QOUT's distance from its rest over the
-microsecond after that reset (up to 20.2 mV sensitive and 16.3 mV bright),
+microsecond after that reset (up to 20.1 mV sensitive and 16.3 mV bright),
 both set by the anode loop's recovery from the pulse rather than by the
-reset (section 10), QOUT's rest after wake-up (up to 18.6 mV at ss_hot,
-sensitive), the holder's offset (5.08 mV at three sigma against 5 mV) and
+reset (section 10), QOUT's rest after wake-up (up to 18.5 mV at ss_hot,
+sensitive), the holder's offset (5.00 mV at three sigma against 5 mV) and
 the digitizer's stretcher. The sensitive range's level after a reset is met
-at every corner (4.0 to 9.2 mV) and over the ten mismatch samples (3.2 to
-6.8 mV). The records run outside CI (``doc/records.rst``) adds QOUT's rest and one
+at every corner (4.0 to 9.2 mV) and over the ten mismatch samples (2.5 to
+5.6 mV). The records run outside CI (``doc/records.rst``) adds QOUT's rest and one
 false hit after RANGE changed to sensitive under a reset, and the gain
 budget's deck, which loses its operating point at ss_cold. The bright four-cell burst
-reads 0.8 to 2.3 points below the one-cell burst (design note 38) and
+reads 0.8 to 2.0 points below the one-cell burst (design note 38) and
 passes at every corner.
 
 10. Reset
@@ -350,14 +375,31 @@ pulse reads within 3 mV of rest in the bright range at every corner.
 ===========
 
 After EN rises the internal reset is held by a timer that charges 1.5 pF
-from a copy of IBIAS up to VDD/3. The wake bench gives its release 1.00 us
-after EN at tt and 0.95 (ff_hot) to 1.09 us (ss_cold) over the corners
-(own row wake_release, at most 1.5 us), and a two-cell burst 2 us after EN
-passes at every corner. At ss_cold VBP still stands 13.9 mV above its rest
-at the release and is within 1 mV about 1.8 us after EN (a review deck;
-pending, wake_settled), so a burst is best sent 2 us after EN. With EN tied
-high the timer follows VDD during a supply ramp and does not hold the
-reset: RST must be asserted once after power-up.
+from a copy of IBIAS up to VDD/3. The wake bench holds EN low for 1 us and
+gives the release 1.00 us after EN at tt and 0.95 (ff_hot) to 1.09 us
+(ss_cold) over the corners (own row wake_release, at most 1.5 us), and a
+two-cell burst 2 us after EN passes at every corner. At ss_cold VBP still
+stands 13.9 mV above its rest at the release and is within 1 mV about
+1.8 us after EN (a review deck; pending, wake_settled), so a burst is best
+sent 2 us after EN. Those 2 us hold only after an EN-low as short as the
+one that was run. While EN is low the reset is held, so the baseline
+holder is frozen and its node has no DC path; after a longer EN-low that
+node drifts on leakage, and a burst fails until the holder has settled as
+after a power-up. The hold does not gate HIT: in the wake bench of the
+run of section 4, HIT rises once without light 0.2 to 0.6 us after EN
+rises, inside the hold, at every corner and in both ranges, so HIT is
+valid only once the hold has ended.
+
+With EN tied high the timer follows VDD during a supply ramp and does not
+hold the reset: RST must be asserted once after power-up. The holder's node
+starts near VDD and reaches its rest at the holder's slew onto its 30 pF,
+so QOUT and PEAK read charge right only once the holder has settled: in the
+start-up record (section 12, ``doc/startup.rst``) QOUT comes within 10 mV of
+its final value 21.0 ms (tt) and 25.8 ms (ss_cold) after the ramp. A burst
+before then fails, and RST pulses during that time make it longer, since
+the reset freezes the holder while it lasts and QOUT above its threshold
+then keeps it frozen for up to about 30 us (``signoff/pending``,
+supply_ramp_startup).
 
 12. Records made outside CI
 ===========================
@@ -365,7 +407,9 @@ reset: RST must be asserted once after power-up.
 The project's own rows whose benches cost more than they guard run outside
 CI, by ``make records`` (``doc/records.rst``, generated from the run, misses
 included). The table gives their worst figure over the five corners in the
-run on commit 50819141bf43 (extracted core, other blocks schematic).
+run on commit 50819141bf43 (extracted core, other blocks schematic), with
+the holder's earlier 10 pF hold capacitor; it was not run again for the
+30 pF one.
 
 .. list-table::
    :header-rows: 1
@@ -404,8 +448,10 @@ run on commit 50819141bf43 (extracted core, other blocks schematic).
      - 196.9% (ss_cold, operating point lost), 0.032% at the other corners
      - open
 
-``doc/crossings.rst`` (``make crossings``) and ``doc/startup.rst`` (``make
-startup``) hold the block benches at the corner crossings and the start-up
-from a supply ramp; both were made on an earlier circuit, at commit
-fddd0368884a, as each says, and were not run again for this one; their
-decks have not run with the reset's clamp switches.
+``doc/startup.rst`` (``make startup``) holds the start-up from a supply
+ramp, made at commit 8a974d26648c with this circuit (the front-end wrapper's
+nodesets and the reset bench's second attempt came after it).
+``doc/crossings.rst`` (``make crossings``) holds the block benches at the
+corner crossings, made on an earlier circuit at commit fddd0368884a, as it
+says, and not run again for this one; its decks have not run with the
+reset's clamp switches or the 30 pF hold capacitor.

@@ -1094,11 +1094,15 @@ ss_cold, 63.2 at ff_cold, 67.8 at ss_hot and 72.1 at ff_hot in the bright
 range, and 59.8 to 74.3 over the 30 mismatch samples at tt.
 
 The holder's slew onto its capacitor is three times slower, so the start-up
-from a supply ramp is longer; its record runs 40 ms instead of 10 ms.
+from a supply ramp is longer; its record now runs 40 ms instead of 10 ms,
+and make startup on 8a974d2 gives QOUT within 10 mV of its final value
+21.0 ms (tt) and 25.8 ms (ss_cold) after the ramp, against 7.1 and 8.7 ms
+with 10 pF.
 
 The holder's offset, the reset rows and the wake rows at tt, ss_hot, ff_hot
 and ff_cold (signoff sim of the reset and wake benches) moved by at most
-0.8 mV: wake_rest_sensitive reads 14.2 mV at ff_cold against 13.4 before.
+0.9 mV: wake_rest_sensitive reads 14.2 mV at ff_cold against 13.4 before
+(14.3 in the clean-clone run on e708af1).
 
 In the same bench, three of the 30 mismatch samples at tt read a dead loop
 once the capacitor was larger. Each AC run found its operating point from

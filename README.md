@@ -22,7 +22,7 @@ fast copy is turned around by a PMOS mirror into a load resistor, shaped by a
 cascode of its own, so that it rises only by that cascode's overdrive when
 the anode rises at full scale, and the slow copy, whose drain is SUM itself,
 keeps its ratio well enough that the bright four-cell burst reads only 0.8
-to 2.3 points below the one-cell burst (design note 38). The slow copy, scaled 1/16, is
+to 2.0 points below the one-cell burst (design note 38). The slow copy, scaled 1/16, is
 integrated on a MIM feedback capacitor of 66 fF drawn, 84 fF in effect at tt
 with its wiring (model bench, extracted core; 1.35 pF in the bright
 range) with a 23 MOhm poly shunt and a baseline holder, and a peak
@@ -54,7 +54,10 @@ corner.
 
 The baseline holder is frozen while the reset is active and while QOUT stands
 more than about 47 mV above VSUM, for at most about 30 us, so it sees only
-the baseline and the rest state has a single operating point. While EN is
+the baseline and the rest state has a single operating point. Its 30 pF hold
+capacitor keeps its loop's crossover near 1 to 2 kHz, below the bright
+range's integrator pole near 5 kHz, and sets how long it takes to settle
+after power-up (RST, below). While EN is
 low, the anode loop, VAN, VSUM and the holder's bias stay on, so the anode
 stays at VAN, and after EN rises the internal reset is held while the gated
 bias lines recharge, by a timer that charges 1.5 pF from a copy of IBIAS
@@ -83,11 +86,11 @@ listed below.
 | IBIAS | in | 5 uA bias current, sunk |
 | VTH | in | hit threshold, 40 mV to 0.5 V above VSS |
 | RANGE | in, static | 0 sensitive, 1 bright; changed only while RST is high |
-| EN | in, static | 0 powers down all but the anode loop, the references and the wake-up timer's divider and comparator (about 4.5 uA at tt), and holds both resets; the reset is held for 0.95 to 1.09 us after EN rises (wake bench, five corners) |
-| RST | in | 1 clears the integrator and the peak hold in two phases, at least 50 ns (datasheet, section 10); assert it once after power-up, since with EN tied high the wake-up timer follows VDD and does not hold the reset |
+| EN | in, static | 0 powers down the shaper, the comparator, the integrator's OTA and the peak detector, and holds both resets; the anode loop with its 28 uA standing current, VAN, VSUM, VCL with its 80 uA clamp, the holder's bias and the wake-up timer's divider and comparator stay on, and no bench reads the supply current with EN low. After EN rises the reset is held for 0.95 to 1.09 us (wake bench, five corners, EN low for 1 us); after a longer EN-low the frozen holder's node drifts on leakage, and a burst fails until the holder has settled as after a power-up (RST row) |
+| RST | in | 1 clears the integrator and the peak hold in two phases, at least 50 ns (datasheet, section 10); assert it once after power-up, since with EN tied high the wake-up timer follows VDD and does not hold the reset. After power-up QOUT and PEAK read charge right only once the baseline holder has settled (the start-up record, `doc/startup.rst`: 21.0 ms at tt and 25.8 ms at ss_cold after the ramp); a burst before then fails, and RST pulses during that time make it longer, since each freezes the holder |
 | QOUT | out | integrator output, rest level near 0.46 V, 1 V full scale |
 | PEAK | out | held maximum of QOUT, reset to QOUT |
-| HIT | out | high while F is above VTH |
+| HIT | out | high while F is above VTH; the wake-up hold does not gate it, and it can rise once without light while the reset is held after EN rises (wake bench), so it is valid only once the hold has ended |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | in | 50 MHz clock of the digitizer logic |
 | WIDTH[7:0] | out | HIT's width in counts of 0.625 ns, valid while DONE is high |
@@ -102,7 +105,7 @@ stretcher is not built, so the chain does not run the digitizer yet
 ## 2. Results
 
 The table gives the typical figures and the range over the five corners of
-the clean-clone run of `.ci/run` on commit 2ce53a0, which runs `signoff run`
+the clean-clone run of `.ci/run` on commit e708af1, which runs `signoff run`
 on the three configurations in `signoff/`; later commits change the
 documents only. input_mirror and
 charge_integrator are simulated from Magic's extraction of their layout, and
@@ -118,7 +121,7 @@ figures.
 | Whole chain, six bursts, 2 ns arrival jitter | 6 | 6 | 6 at every corner | met |
 | Charge gain, sensitive | 0.646 to 0.874 mV/fC | 0.747 | 0.666 (ss_hot) to 0.839 (ff_cold) | met |
 | Charge gain, bright | 39.95 to 54.05 uV/fC | 46.6 | 41.1 (ss_hot) to 53.3 (ff_cold) | met |
-| Gain, ten mismatch samples | as above | 0.708 to 0.764 mV/fC, 45.4 to 48.5 uV/fC | | met |
+| Gain, ten mismatch samples | as above | 0.710 to 0.765 mV/fC, 46.0 to 49.0 uV/fC | | met |
 | INL, sensitive / bright | 2% of 1 V | 0.15 / 0.11% | 0.11 to 0.22% / 0.10 to 0.21% | met |
 | Held peak error | 20 mV | 6.3 mV | 1.3 to 13.9 mV (ff_hot) | met |
 | Held peak, ten mismatch samples | 20 mV | 3.7 to 14.7 mV | | met |
@@ -127,14 +130,14 @@ figures.
 | Hit offset sigma, 30 samples | 5 mV | 4.0 mV | | met |
 | Integrator margin, sensitive / bright | 55 deg | 87 / 68 deg | 86 to 91 / 65 to 73 deg | met |
 | Anode loop margin, seven points | 45 deg | 89.4 deg | 89.2 to 89.4 deg | met |
-| Peak detector margin | 45 deg | 59.0 deg | 47.1 (ff_hot) to 70.5 deg | met |
-| Baseline holder margin | 45 deg | 53.5 deg | 49.6 (ss_cold) to 59.9 deg | met |
+| Peak detector margin, tracking a 0.5 V rise in 20 ns (43 uA) | 45 deg | 59.0 deg | 47.1 (ff_hot) to 70.5 deg | met |
+| Baseline holder margin, sensitive / bright | 45 deg | 76.6 / 64.9 deg | 74.7 to 79.5 / 60.2 (ss_cold) to 72.1 deg | met |
 | Integrator 100 ns after reset, against its operating point, sensitive / bright | 10 mV | 4.0 / 10.4 mV | 4.0 to 9.2 (ss_hot) / 7.9 to 15.8 mV (ff_hot) | met / open |
-| Same, sensitive, ten mismatch samples | 10 mV | 3.2 to 6.8 mV | | met |
+| Same, sensitive, ten mismatch samples | 10 mV | 2.5 to 5.6 mV | | met |
 | PEAK 100 ns after reset, sensitive / bright | 10 mV | 2.6 / 2.8 mV | 2.3 to 4.2 / 2.7 to 5.6 mV | met |
 | Power, idle, after a reset | 1.1 mW | 0.631 mW | | met |
 | Noise charge, stretch | 3 fC rms | 38 fC | 28 to 49 fC | missed, gates nothing |
-| Model gain against the transistors, sensitive / bright | 5% | 0.47 / 1.36% | 0.28 to 2.35 / 1.24 to 1.53% | met |
+| Model gain against the transistors, sensitive / bright | 5% | 0.48 / 1.36% | 0.28 to 2.35 / 1.24 to 1.53% | met |
 | Digitizer logic: testbench failures, unknown outputs after reset | 0 | 0, 0 | | met |
 | Digitizer logic after the flow: violations | 0 | 0 | | met |
 | Setup / hold slack, slow corner, 5% derate | 0 ns | 14.2 / 0.23 ns | | met |
@@ -147,14 +150,14 @@ rest 1.9 us after EN rises, at every corner.
 
 | Own row | Limit | tt | Range over the corners | State |
 |---|---|---|---|---|
-| Two-cell burst 2 us after EN rises | 2 | 2 | 2 | met |
+| Two-cell burst 2 us after EN rises, EN low for 1 us | 2 | 2 | 2 | met |
 | Internal reset released after EN rises | 1.5 us | 1.00 us | 0.95 (ff_hot) to 1.09 us (ss_cold) | met |
-| QOUT's rest after wake-up, sensitive / bright | 10 mV | 1.0 / 0.9 mV | 1.0 to 18.6 (ss_hot) / 0.7 to 3.5 mV | open / met |
-| QOUT from its rest, 100 ns to 1 us after a reset, sensitive / bright | 10 mV | 13.8 / 10.7 mV | 5.9 to 20.2 / 8.2 to 16.3 mV (ff_hot) | open |
-| Holder offset, three sigma of 30 samples | 5 mV | 5.08 mV | | open |
+| QOUT's rest after wake-up, sensitive / bright | 10 mV | 0.6 / 0.8 mV | 0.6 to 18.5 (ss_hot) / 0.8 to 3.5 mV | open / met |
+| QOUT from its rest, 100 ns to 1 us after a reset, sensitive / bright | 10 mV | 13.8 / 10.7 mV | 5.9 to 20.1 / 8.2 to 16.3 mV (ff_hot) | open |
+| Holder offset, three sigma of 30 samples | 5 mV | 5.00 mV | | open |
 | Hit delay at 20 mV overdrive, 1.62 V and -40 C, tt / ff | 10 ns | 5.9 ns | 5.7 ns (ff) | met |
 
-The bright range's four-cell burst in the chain reads 0.8 to 2.3 points below
+The bright range's four-cell burst in the chain reads 0.8 to 2.0 points below
 its one-cell burst (design note 38), and every burst passes at every corner.
 The bright gain keeps 1.5% at ff_cold and 2.9% at ss_hot (design note 43), and
 its margins cannot be made much larger: the feedback capacitance alone spans a
@@ -163,7 +166,8 @@ the sensitive range's 84 fF is extracted wiring whose own spread no corner
 models (datasheet, section 4). The gain budget, the recovery from three times
 full scale and the range change are run outside CI by `make records`; their
 rows and figures, misses included, are in `doc/records.rst` (`make records`
-on commit 50819141bf43, whose circuit this commit keeps: a cell 500 ns after
+on commit 50819141bf43, with the holder's earlier 10 pF hold capacitor, not
+run again since: a cell 500 ns after
 three times full scale passes at every corner; a cell 900 ns after RANGE
 changed under a reset passes at every corner, but after a change to
 sensitive QOUT's rest reads 18 to 51 mV off and HIT rises once without
@@ -181,7 +185,7 @@ while the anode loop recovers from the full-scale pulse before the reset
 (ANODE 11 to 13 mV low in the bright range 250 ns after it); a reset with no
 pulse before it stays within 4 mV of rest, and a reset 2 us after the pulse
 reads within 3 mV in the bright range (design note 50). Those rows, QOUT's
-rest after wake-up and the holder's offset (5.08 mV at three sigma against
+rest after wake-up and the holder's offset (5.00 mV at three sigma against
 5 mV) stand in `signoff/pending`. The failures met
 so far are in `doc/design_notes.rst`, and the review of each change in
 `doc/design_review.rst`. `doc/crossings.rst`, `doc/startup.rst` and
@@ -210,10 +214,9 @@ Both first install the Python packages they use (numpy, scipy, pytest and
 matplotlib, and the klayout module for the layout script) where they are
 missing, and draw the GDS of the two drawn blocks. `.ci/run` installs any
 missing system tools and then calls `make test`. On a clean clone with an
-empty HOME, `.ci/run` on commit 888d53d took 17.8 minutes on
-8 cores and 124 CPU-minutes (user time of `time .ci/run`), with all 185
-figures as in the run on 2ce53a0 (19.9 minutes, 141 CPU-minutes), against
-30 minutes and 200 CPU-minutes, so that it also fits inside CI's 120 minutes
+empty HOME, `.ci/run` on commit e708af1 took 22.6 minutes on
+8 cores and 162 CPU-minutes (user time of `time .ci/run`), against 30
+minutes and 200 CPU-minutes, so that it also fits inside CI's 120 minutes
 on a 2-core machine.
 
 `make datasheet` draws the datasheet's figures and its table of electrical
@@ -229,8 +232,9 @@ minutes on 8 cores and 32 CPU-minutes on commit 688c80a.
 crossings that CI leaves out (`signoff/crossings/okelo_pulse_crossings.toml`)
 and writes the results to `doc/crossings.rst`, misses included. `make
 startup` runs the front end's start-up from a supply ramp at tt and ss_cold
-(`signoff/startup/okelo_pulse_startup.toml`, one ngspice run at a time, about
-4 minutes) and writes `doc/startup.rst`.
+(`signoff/startup/okelo_pulse_startup.toml`, one ngspice run at a time, 40 ms
+of simulated time; 53 minutes on commit 8a974d2, on a machine shared with
+other runs) and writes `doc/startup.rst`.
 
 The project needs these tools:
 
