@@ -1149,4 +1149,5 @@ the full-scale run once more, with gmin at 1e-15 S, when its rest differs
 from the calibration's by over 1 mV, and keeps its check after that; a
 copy of that sample's deck then read a rest within 0.04 mV of the
 calibration's and 2.5 mV on the sensitive reset row. Runs whose first
-attempt finds the right point are unchanged.
+attempt finds the right point are unchanged. In the clean-clone run on
+e708af1 only that sample took the second attempt, and read 2.53 mV.

@@ -214,10 +214,11 @@ Both first install the Python packages they use (numpy, scipy, pytest and
 matplotlib, and the klayout module for the layout script) where they are
 missing, and draw the GDS of the two drawn blocks. `.ci/run` installs any
 missing system tools and then calls `make test`. On a clean clone with an
-empty HOME, `.ci/run` on commit e708af1 took 22.6 minutes on
-8 cores and 162 CPU-minutes (user time of `time .ci/run`), against 30
-minutes and 200 CPU-minutes, so that it also fits inside CI's 120 minutes
-on a 2-core machine.
+empty HOME, `.ci/run` on commit ba07f4c took 17.8 minutes on
+8 cores and 130 CPU-minutes (user time of `time .ci/run`), with all 185
+figures as in the run on e708af1 (22.6 minutes, 162 CPU-minutes), against
+30 minutes and 200 CPU-minutes, so that it also fits inside CI's 120
+minutes on a 2-core machine.
 
 `make datasheet` draws the datasheet's figures and its table of electrical
 characteristics from the sign-off run in `build/signoff/okelo_pulse`.
